@@ -1,0 +1,50 @@
+vinull mismatch: static through reset and calibration, 200 us static, then 200 us chopped
+.include spice/amplifier.sp
+.include spice/vinull.sp
+
+vsupply vdd 0 pwl(0 0 10u {vdd})
+vref ref_source 0 0.3
+rref ref_source ref 20
+rbridge ref inp 1k
+
+* chop stays low (phase 1) until 1200 us
+vchop chop_source 0 pulse(0 {vdd} 1202.5u 10n 10n 4.99u 10u)
+rchop chop_source chop 1k
+vcalclk calclk_source 0 pulse(0 {vdd} 0 100n 100n 49.9u 100u)
+rcalclk calclk_source calclk 1k
+vrst rst_source 0 pwl(0 0 150u 0 150.1u {vdd})
+rrst rst_source rst_n 1k
+
+xdut vdd 0 inp ref out chop calclk rst_n trim0 trim1 trim2 trim3 trim4 trim5 trim6 done vinull
+cload out 0 10p
+
+.control
+save v(out) v(ref) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
+tran 20n 1400u 0 1u
+
+* reset at code 64, calibration 200 to 1000 us, static to 1200 us, chopped to 1400 us
+meas tran out_pretrim avg v(out) from=150u to=190u
+meas tran ref_pretrim avg v(ref) from=150u to=190u
+meas tran out_prechop avg v(out) from=1160u to=1200u
+meas tran ref_prechop avg v(ref) from=1160u to=1200u
+meas tran out_chopped avg v(out) from=1360u to=1400u
+meas tran ref_chopped avg v(ref) from=1360u to=1400u
+let pretrim_offset_uv = (out_pretrim - ref_pretrim)/100*1e6
+let prechop_offset_uv = abs(out_prechop - ref_prechop)/100*1e6
+let residual_offset_uv = abs(out_chopped - ref_chopped)/100*1e6
+
+meas tran bit0 find v(trim0) at=1400u
+meas tran bit1 find v(trim1) at=1400u
+meas tran bit2 find v(trim2) at=1400u
+meas tran bit3 find v(trim3) at=1400u
+meas tran bit4 find v(trim4) at=1400u
+meas tran bit5 find v(trim5) at=1400u
+meas tran bit6 find v(trim6) at=1400u
+let trim_code = (bit0 gt 0.8) + 2*(bit1 gt 0.8) + 4*(bit2 gt 0.8) + 8*(bit3 gt 0.8) + 16*(bit4 gt 0.8) + 32*(bit5 gt 0.8) + 64*(bit6 gt 0.8)
+
+echo "pretrim_offset_uv = $&pretrim_offset_uv"
+echo "prechop_offset_uv = $&prechop_offset_uv"
+echo "residual_offset_uv = $&residual_offset_uv"
+echo "trim_code = $&trim_code"
+.endc
+.end

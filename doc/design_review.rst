@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed. The reviewers worked concrete cases through it by hand and reported faults that they could show, and a second reading of the plan and the specification added two more cases (S1 and S2). The table keeps each case, its severity, the fix taken in the design and the run that covers it. A run marked *later* belongs to work that is not built yet and is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The load's reference branch sits at vdd - VSG while out1 sits at the VGS of the output NMOS. The difference acts after the demodulator as dV/A1, which chopping cannot remove and the trim cannot cancel (22 uV even at 90 dB).
+     - blocks the residual offset rows
+     - A balance amplifier drives the load's common gate so that the reference branch sits on a replica of the output NMOS (a sense device against a replica device, both the output NMOS scaled to 5 uA). A MIM capacitor from the reference branch to the common gate acts as the diode at high frequency.
+     - ``loop`` bench prints ``level_difference_mv`` and ``stage1_gain_db`` at every corner; ``make margins`` prints dV and the unchopped offset at tt, slow and fast.
+   * - R2
+     - Sinks sized for gm at most 0.4 gm1 run at VDsat 0.23 to 0.33 V against fold nodes at 0.25 to 0.3 V, so they leave saturation at the fast corner.
+     - blocks residual offset over mismatch and DC gain
+     - Sinks in moderate inversion (13 fingers of 7.7/4 a side, gm/ID near 16), fold nodes set by the cascode bias at about 0.29 V.
+     - ``make margins`` (VDS - VDsat of sinks and cascodes, at least 0.1 V at tt, slow and fast); ``mismatch`` bench.
+   * - R3
+     - 10 to 15 pF of Miller capacitance gives 5 to 9 MHz of GBW with p2 near 7 to 9 MHz, so the phase margin is 43 to 55 deg and the ripple triples.
+     - blocks the phase margin row
+     - Cc is 30 pF of cap_mim_m3_1 with Rz above 1/gm2.
+     - ``loop`` bench at three corners prints ``unity_gain_mhz`` beside ``phase_margin_deg``.
+   * - R4
+     - At 600 uS and 100 uA the output NMOS has 0.33 V of overdrive and leaves saturation at the fast corner with out at 0.3 V.
+     - blocks the DC gain row at fast
+     - Output NMOS of 200/1 at 150 uA (gm near 2.7 mS, VDsat near 0.11 V).
+     - ``make margins`` (output margin); ``loop`` bench ``dc_gain_db`` at fast.
+   * - R5
+     - A loop probe from out to the divider tap shorts Rf, so out is loaded by 1 kohm and the DC gain reads 65 to 73 dB.
+     - blocks the DC gain row as measured
+     - ``amplifier`` has its own inn pin, ``vinull`` straps the divider tap to inn, and the loop bench closes unity feedback on inn with the whole divider on out.
+     - ``loop`` bench prints ``divider_ua``. Note that the bench reference has 20 ohm of source resistance, so the DC gain is taken against the true differential input.
+   * - R6
+     - Offset windows that start right after a mode change average the recovery from the rail (1.4 mV on the static figure, 20 to 40 uV on the residual).
+     - blocks the three offset rows as measured
+     - Every offset and ripple window is four whole chop periods that end at least 160 us after the last mode change.
+     - One recorded run at tt with each window moved 20 us later (design notes).
+   * - R7
+     - 49 long runs of about 1.2 ms with the chop clock running would take 42 to 56 minutes of CI.
+     - loses the 30 minute aim
+     - The mismatch bench holds chop low until its chopped segment, the supply bench skips calibration, and matched groups are single multi-finger devices, which halves the CPU time of a run.
+     - CPU time of each long bench in the design notes; CI prints its own elapsed time.
+   * - R8
+     - The trim step grows with temperature and the cold range is only 4.6 sigma for 1.6 mV of pre-trim sigma.
+     - loses margin on the pre-chop row
+     - Trim step near 0.16 mV at -40 C and 0.19 mV at 85 C, range near +/-10 mV cold.
+     - One recorded mismatch-bench run at -40 C with an 8 mV skew on the input pair (design notes).
+   * - S1
+     - A 10 us supply ramp can start a beta multiplier through its gate capacitance alone, so a dead start-up circuit passes the start-up row.
+     - blocks the start-up row as a test
+     - The startup bench runs three starts at every corner (10 us ramp, 10 ms ramp, and a start from the forced zero-current state at full supply) and reports the worst. A start that never settles reports the whole window.
+     - ``startup`` bench; the planted fault ``startup_cut`` fails it at every corner.
+   * - S2
+     - The pre-chop offset figure was not defined as a magnitude, so a large negative offset passed its maximum, and a signed code error would pass its bound the same way.
+     - blocks the pre-chop row as a test
+     - ``prechop_offset_uv`` and ``residual_offset_uv`` are absolute values. The model's code error is defined as an absolute difference when that bench is built.
+     - ``mismatch`` bench; the model bench is *later*.
+   * - D1
+     - Found in design: pfet_01v8 needs a VSG near 0.92 V at tt and 1.07 V at ss and -40 C for 20 uA even at W/L 1000, against the plan's 0.9 V, so the tail has about 0.25 V at the slow corner instead of 0.4 V.
+     - loses headroom at slow
+     - Tail of W/L 320 (VDsat near 0.07 V), pair well on its common source.
+     - ``make margins`` (tail margin 0.22 V at slow).

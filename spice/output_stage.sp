@@ -1,0 +1,31 @@
+.subckt output_stage out1 out bias_out calon calonb vdd vss
+
+* current source: 15 fingers of the 10 uA diode, 150 uA
+xpod bias_out bias_out vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpo out bias_out vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=15 ad=87 as=87 pd=608.7 ps=608.7
+
+* common source, gm near 2.7 mS at 150 uA, vdsat near 0.11 v against 0.3 v out
+xno out out1 vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=10 ad=58 as=58 pd=405.8 ps=405.8
+
+* miller switch on the out1 side, opened in calibration so the open-loop stage forgets each trial
+xnms out1 calonb plate vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpms out1 calon plate vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* in calibration the plate rests on a copy of the out1 level
+* a floating plate clamped on its switch junctions and dragged cc onto out1 or out
+xnhs plate calon hold vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xphs plate calonb hold vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xphd hold bias_out vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2 uA at the output device's current density
+xnhd hold hold vss vss sky130_fd_pr__nfet_01v8 w=2.67 l=1 ad=0.77 as=0.77 pd=5.92 ps=5.92
+
+* miller branch: 30 pF for a 2 MHz gbw, rz above 1/gm2 to pull the zero left
+xcc1 plate miller sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
+xcc2 plate miller sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
+xrz miller out vss sky130_fd_pr__res_high_po w=2.85 l=4
+
+* wire loads
+cwml miller vss 20f
+cwpl plate vss 20f
+
+.ends output_stage
