@@ -40,7 +40,7 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
    * - R6
      - Offset windows that start right after a mode change average the recovery from the rail (1.4 mV on the static figure, 20 to 40 uV on the residual).
      - blocks the three offset rows as measured
-     - Every offset and ripple window is four whole chop periods that end at least 160 us after the last mode change.
+     - Every offset and ripple window is four whole chop periods that start at least 140 us after the last mode change (the supply ramp, the end of calibration or the start of chopping).
      - One recorded run at tt with each window moved 20 us later (design notes).
    * - R7
      - 49 long runs of about 1.2 ms with the chop clock running would take 42 to 56 minutes of CI.
@@ -50,7 +50,7 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
    * - R8
      - The trim step grows with temperature and the cold range is only 4.6 sigma for 1.6 mV of pre-trim sigma.
      - loses margin on the pre-chop row
-     - Trim step near 0.16 mV at -40 C and 0.19 mV at 85 C, range near +/-10 mV cold.
+     - Trim step near 0.15 mV at -40 C and 0.19 mV at 85 C, range near +/-9.2 mV cold (from the skewed-pair run). A half-step shift during the search halves the truncation error.
      - One recorded mismatch-bench run at -40 C with an 8 mV skew on the input pair (design notes).
    * - S1
      - A 10 us supply ramp can start a beta multiplier through its gate capacitance alone, so a dead start-up circuit passes the start-up row.

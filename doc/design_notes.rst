@@ -1,0 +1,150 @@
+Design notes
+============
+
+The input stage is a PMOS folded cascode whose pair runs near weak inversion at 20 uA a side. CH1 chops the pair's gates, CH2 demodulates between the folding nodes and the NMOS cascode sources, and CH3 exchanges the two PMOS load transistors on their drains. The trim DAC injects at the folding nodes, inside the CH2 envelope, so in amplify mode the trim is chopped together with the offset that it cancels. Every figure below comes from the schematic (no layout exists yet) unless it says otherwise.
+
+Operating point
+---------------
+
+The table gives the sizes that set the design and the reason for each. Currents are at tt, 1.8 V, 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - size (um)
+     - current
+     - reason
+   * - input pair
+     - 1000/1 a side, 10 fingers
+     - 20 uA
+     - VSG near 0.92 V at tt and 1.07 V at ss, -40 C, so the tail keeps 0.22 V at the slow corner; 1000 um2 a side
+   * - tail
+     - 320/1, 8 fingers of the bias diode
+     - 40 uA
+     - VDsat near 0.07 V
+   * - folding sinks
+     - 100/4 a side, 13 fingers
+     - 32.5 uA
+     - gm/ID near 16, VDsat near 0.13 V, 400 um2
+   * - NMOS cascodes
+     - 80/2
+     - 10 uA
+     - their mismatch acts after the demodulator (see failure 8)
+   * - PMOS loads
+     - 20/2
+     - 10 uA
+     - moderate inversion, VDsat near 0.16 V below a 0.3 V drop
+   * - PMOS cascodes
+     - 100/1
+     - 10 uA
+     - low VSG at ss and -40 C
+   * - trim unit
+     - 2.5/8 finger
+     - 31 nA
+     - 20 um2; l = 8 is the longest binned length of pfet_01v8
+   * - output NMOS
+     - 200/1, 10 fingers
+     - 150 uA
+     - gm near 2.7 mS, VDsat near 0.11 V
+   * - Cc, Rz
+     - 2 x 86.6 x 86.6 MIM, res_high_po 2.85/4
+     - 
+     - 30 pF for a GBW near 1.8 MHz; Rz near 600 ohm, above 1/gm2
+
+The load's common gate is driven by a balance amplifier. A sense NMOS on the reference branch and a replica NMOS, both the output NMOS scaled to 5 uA, compare the reference branch's level with the VGS that out1 takes. The difference drives the common gate through a PMOS mirror, and a 1 pF MIM capacitor from the reference branch to the common gate acts as the diode connection above the balance loop's zero near 3 MHz.
+
+Groups whose matching matters (pair, sinks, tail, trim groups) are single multi-finger devices. The kit draws one mismatch value for the whole area of such a device, which has the statistics of the same number of repeated fingers. No m= is used anywhere.
+
+The trim step is two unit currents. The SAR keeps a bit when out is above ref, so it truncates and would end up to one step above zero. A half-unit source sits on fold_n during calibration and on fold_p after it, which recentres the result.
+
+Recorded design runs
+--------------------
+
+``make margins`` (schematic, choppers static, code 64) at the commit that adds this note:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - level difference dV (mV)
+     - 1.12
+     - 5.36
+     - -1.87
+   * - sinks, VDS - VDsat (V)
+     - 0.19
+     - 0.15
+     - 0.21
+   * - NMOS cascodes, VDS - VDsat (V)
+     - 0.29
+     - 0.42
+     - 0.18
+   * - PMOS cascodes, VSD - VDsat (V)
+     - 0.80
+     - 0.68
+     - 0.93
+   * - PMOS loads, VSD - VDsat (V)
+     - 0.13
+     - 0.10
+     - 0.15
+   * - tail, VSD - VDsat (V)
+     - 0.51
+     - 0.22
+     - 0.78
+   * - output NMOS, VDS - VDsat (V)
+     - 0.20
+     - 0.22
+     - 0.17
+   * - static offset, phase 1 (uV)
+     - -163.5
+     - -138.3
+     - -174.8
+   * - static offset, phase 2 (uV)
+     - 163.3
+     - 137.4
+     - 175.2
+   * - unchopped offset (uV)
+     - -0.10
+     - -0.46
+     - 0.15
+
+The static offsets include the half-step shift of the amplify mode, which chopping removes with the rest.
+
+The ``loop`` bench of ``signoff run signoff/vinull.toml`` gives stage 1 a DC gain of 82.5, 81.6 and 81.1 dB at tt, slow and fast, so dV/A1 stays under 0.5 uV. The divider's current with the loop closed is under 2 nA.
+
+Noise
+-----
+
+The ``noise`` bench (schematic, tt) gives 25.2 nV/rtHz at 100 kHz. The folding sinks dominate (thermal and 1/f), then the pair, the loads and the 1 kohm bridge. The poly resistors make noise in ``.noise``: in the same run, R1 of the divider (1.01 kohm) puts 7.0e-8 V/rtHz on out against 7.07e-8 V/rtHz from the ideal 1 kohm bridge resistor.
+
+CPU time
+--------
+
+One run of each long bench, single thread, at tt: system 108 s, mismatch about 45 s a sample, supply 26 s. ``signoff run`` of the whole configuration took 4 min 50 s on 8 cores (36.6 CPU minutes), with 40 mismatch samples.
+
+Windows
+-------
+
+Each offset window was moved 20 us earlier in a copy of the system and mismatch benches (schematic, tt, system at 1.8 V and 27 C, mismatch at 1.62 V and -40 C, samples 1 and 2). Earlier is the stricter direction here, because 20 us later would cross the step or the start of chopping. No figure moved by more than 0.03 uV: the residual offset of the system bench read 0.132 and 0.124 uV, the mismatch bench's pre-chop offsets 34.692 and 34.690 uV, and its residual offsets 6.02 and 6.05 uV.
+
+Skewed pair
+-----------
+
+A copy of the core with an 8 mV source in series with the gate of one side of the pair ran the mismatch bench (schematic, tt, 1.62 V, samples 1 and 2, -40 and 85 C). Every run converged. At -40 C the codes were 7 to 11, the pre-chop offsets 20 to 42 uV and the residual offsets 2.7 to 6.0 uV. At 85 C the codes were 20 to 23, with pre-chop offsets of 63 to 100 uV. These codes put the trim step near 0.15 mV at -40 C and 0.19 mV at 85 C, and the cold range near +/-9.2 mV. The pre-trim figure saturates at about 3 mV in this bench, because out reaches the rail at a gain of 100.
+
+Failures and fixes
+------------------
+
+1. **DC gain read 74 dB.** The bench reference has 20 ohm of source resistance and the divider returns to it, so ref, and inp through the 1 kohm bridge, move with out. The loop gain taken against inn alone was limited near 1/(20 ohm / 101 kohm). The open-loop gain is now taken against the true differential input, v(inp) - v(inn), and reads 119.6 dB at tt.
+2. **Reference branch 32 mV below the replica.** The balance amplifier's ratioed devices had unequal widths (1.33 um against 6.67 um), and the narrow-width shift broke the ratio. Sense, replica and ratio devices are now equal units of 2.22/1, and dV is 1.1 mV at tt.
+3. **No model for the first trim unit.** A 1/40 unit has no bin, because pfet_01v8 is binned up to l = 8. The unit is 2.5/8.
+4. **Long runs too slow.** With every unit repeated as an instance, the supply bench took 290 s of CPU per ms. Multi-finger devices brought it to 130 s per ms.
+5. **Wrong calibration decisions at 85 C.** The comparator's first cut decided wrongly with out near 5 mV. It was resized (pair 16/0.5, weak tail) and decides correctly from rail to rail at all three corners.
+6. **Slow trials in calibration.** The Miller switch sat between Rz and out. With it open, the floating plate clamped on the switch junctions, and Cc loaded out1 again, so a trial worth about 200 uV took 93 us to cross ref, against the 50 us before the comparator evaluates. The switch is now on the out1 side, and in calibration the plate rests on a copy of the out1 level (an NMOS at the output device's current density). The same trial now crosses in 6 us.
+7. **Pre-chop offset up to one step.** The search truncates, so one 85 C sample ended at 238 uV with the next code 54 uV below zero. The half-step shift recentres the result. The worst of 40 samples is now 157.5 uV.
+8. **Residual offset of 17 uV in one sample.** The NMOS cascodes (20/1) sit after the demodulator. Their mismatch moves the folding-node voltage, and the current that this drives through the sinks and the pair is not chopped. The cascodes are now 80/2 and the same sample reads 6.0 uV. The worst of 40 samples is 11.6 uV against 25 uV, so the stretch row (5 uV) is still missed there.
+9. **Noise bench gave no figure.** A ``save`` line left ``.noise`` no data, and ``meas`` does not work on noise results. The bench now runs a single point at 100 kHz and reads it directly.
+10. **Load margin 0.06 V at slow.** The PMOS cascode bias resistor (50 kohm) left the loads too little drop. It is now 59 kohm, and the slow margin is 0.10 V.
