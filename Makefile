@@ -16,6 +16,7 @@ test: rtl
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+	python3 -m pytest -q tests
 
 margins:
 	for corner in $(CORNERS); do signoff sim $(CONFIG) margins --corner $$corner --schematic; done

@@ -6,7 +6,7 @@ vslow vdd_slow 0 pwl(0 0 10m {vdd})
 vzero vdd_zero 0 {vdd}
 
 * 10 us ramp, each line into a diode like its consumer's
-xbias_fast tail_fast sink_fast cascn_fast cascp_fast out_fast bal_fast dac_fast rep_fast vdd_fast 0 bias
+xbias_fast tail_fast sink_fast cascn_fast cascp_fast out_fast dac_fast rep_fast vdd_fast 0 bias
 vmeter_fast vdd_fast meter_fast 0
 xtail_fast tail_fast tail_fast meter_fast vdd_fast sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xsink_fast sink_fast sink_fast 0 0 sky130_fd_pr__nfet_01v8 w=15.4 l=4 ad=4.47 as=4.47 pd=31.38 ps=31.38
@@ -15,12 +15,11 @@ xrn_fast nlevel_fast 0 0 sky130_fd_pr__res_high_po w=0.69 l=124
 xcascp_fast cascp_fast cascp_fast plevel_fast vdd_fast sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xrp_fast vdd_fast plevel_fast 0 sky130_fd_pr__res_high_po w=0.69 l=124
 xout_fast out_fast out_fast vdd_fast vdd_fast sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbal_fast bal_fast bal_fast vdd_fast vdd_fast sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdac_fast dac_fast dac_fast vdd_fast vdd_fast sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrep_fast rep_fast rep_fast 0 0 sky130_fd_pr__nfet_01v8 w=6.66 l=1 ad=1.93 as=1.93 pd=13.9 ps=13.9
 
 * 10 ms ramp
-xbias_slow tail_slow sink_slow cascn_slow cascp_slow out_slow bal_slow dac_slow rep_slow vdd_slow 0 bias
+xbias_slow tail_slow sink_slow cascn_slow cascp_slow out_slow dac_slow rep_slow vdd_slow 0 bias
 vmeter_slow vdd_slow meter_slow 0
 xtail_slow tail_slow tail_slow meter_slow vdd_slow sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xsink_slow sink_slow sink_slow 0 0 sky130_fd_pr__nfet_01v8 w=15.4 l=4 ad=4.47 as=4.47 pd=31.38 ps=31.38
@@ -29,12 +28,11 @@ xrn_slow nlevel_slow 0 0 sky130_fd_pr__res_high_po w=0.69 l=124
 xcascp_slow cascp_slow cascp_slow plevel_slow vdd_slow sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xrp_slow vdd_slow plevel_slow 0 sky130_fd_pr__res_high_po w=0.69 l=124
 xout_slow out_slow out_slow vdd_slow vdd_slow sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbal_slow bal_slow bal_slow vdd_slow vdd_slow sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdac_slow dac_slow dac_slow vdd_slow vdd_slow sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrep_slow rep_slow rep_slow 0 0 sky130_fd_pr__nfet_01v8 w=6.66 l=1 ad=1.93 as=1.93 pd=13.9 ps=13.9
 
 * full supply, core held at zero current until t = 0
-xbias_zero tail_zero sink_zero cascn_zero cascp_zero out_zero bal_zero dac_zero rep_zero vdd_zero 0 bias
+xbias_zero tail_zero sink_zero cascn_zero cascp_zero out_zero dac_zero rep_zero vdd_zero 0 bias
 vmeter_zero vdd_zero meter_zero 0
 xtail_zero tail_zero tail_zero meter_zero vdd_zero sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xsink_zero sink_zero sink_zero 0 0 sky130_fd_pr__nfet_01v8 w=15.4 l=4 ad=4.47 as=4.47 pd=31.38 ps=31.38
@@ -43,7 +41,6 @@ xrn_zero nlevel_zero 0 0 sky130_fd_pr__res_high_po w=0.69 l=124
 xcascp_zero cascp_zero cascp_zero plevel_zero vdd_zero sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xrp_zero vdd_zero plevel_zero 0 sky130_fd_pr__res_high_po w=0.69 l=124
 xout_zero out_zero out_zero vdd_zero vdd_zero sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbal_zero bal_zero bal_zero vdd_zero vdd_zero sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdac_zero dac_zero dac_zero vdd_zero vdd_zero sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrep_zero rep_zero rep_zero 0 0 sky130_fd_pr__nfet_01v8 w=6.66 l=1 ad=1.93 as=1.93 pd=13.9 ps=13.9
 
@@ -54,36 +51,8 @@ xrep_zero rep_zero rep_zero 0 0 sky130_fd_pr__nfet_01v8 w=6.66 l=1 ad=1.93 as=1.
 
 .control
 tran 1u 10.2m
-let stop = 10.2m
-let fast_end = 10u
-let slow_end = 10m
-let zero_end = 0
-foreach run fast slow zero
-  let current = i(vmeter_$run)
-  let final = current[length(current) - 1]
-  let deviation = abs(current - final) / (abs(final) + 1e-15)
-  let last_out = vecmax(time * (deviation gt 0.05))
-  let first_in = vecmin(time + (time le last_out))
-  let settle = first_in - {$run}_end
-  let settle = (settle + abs(settle)) / 2
-  let drift = vecmax(deviation * (time gt stop - 50u))
-  * a dead or drifting start is reported as the whole window after its ramp
-  if final lt 1u or drift gt 0.01
-    let settle = stop - {$run}_end
-  end
-  let settle_{$run}_us = settle * 1e6
-end
-let settle_us = settle_fast_us
-if settle_slow_us gt settle_us
-  let settle_us = settle_slow_us
-end
-if settle_zero_us gt settle_us
-  let settle_us = settle_zero_us
-end
-echo "settle_fast_us = $&settle_fast_us"
-echo "settle_slow_us = $&settle_slow_us"
-echo "settle_zero_us = $&settle_zero_us"
-echo "settle_us = $&settle_us"
+* settle times come from benches/settle.py, run after this deck
+wrdata startup_meters.txt i(vmeter_fast) i(vmeter_slow) i(vmeter_zero)
 .endc
 
 .end

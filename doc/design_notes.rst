@@ -120,6 +120,11 @@ Noise
 
 The ``noise`` bench (schematic, tt) gives 25.2 nV/rtHz at 100 kHz. The folding sinks dominate (thermal and 1/f), then the pair, the loads and the 1 kohm bridge. The poly resistors make noise in ``.noise``: in the same run, R1 of the divider (1.01 kohm) puts 7.0e-8 V/rtHz on out against 7.07e-8 V/rtHz from the ideal 1 kohm bridge resistor.
 
+Start-up
+--------
+
+The startup bench starts three copies of the bias block: after a 10 us supply ramp, after a 10 ms ramp, and from the zero-current state at full supply (held by ``.ic`` through the operating point and released by the transient). A fast ramp alone can start a beta multiplier through its gate capacitance, so it cannot show that the start-up circuit works. ``benches/settle.py`` takes the settling time of each start from the bench's record and reports the worst, and a start that ends dead or still drifting reports the whole window after its ramp. Its unit tests are in ``tests/test_settle.py``. With the planted fault ``startup_cut`` (the start-up injector's drain on the wrong node) every corner reads 10200 us.
+
 CPU time
 --------
 

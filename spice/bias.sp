@@ -1,4 +1,4 @@
-.subckt bias bias_tail bias_sink bias_cascn bias_cascp bias_out bias_bal bias_dac bias_rep vdd vss
+.subckt bias bias_tail bias_sink bias_cascn bias_cascp bias_out bias_dac bias_rep vdd vss
 
 * beta multiplier, 5 uA a branch
 * 13.4 k sets 5 uA at tt; the 4:1 pmos pair fixes the pmos gm at about 1/r
@@ -26,7 +26,6 @@ xcascp bias_cascp ngate vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6
 xout1 bias_out ngate vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xout2 bias_out ngate vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * one fifth of xnd for 1 uA
-xbal bias_bal ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdac bias_dac ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * sources, copies of xpd

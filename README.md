@@ -73,8 +73,8 @@ The stretch residual row (5 uV) is missed in 11 of the 40 mismatch runs. The rea
 
 ## Use
 
-`make` builds the SAR's co-simulation library from source and runs the system bench at the typical corner, printing its figures. `make test` runs the tests: `signoff run` on each configuration in `signoff/`. `make margins` is a design run (outside CI) that prints headroom, the load's level difference and the unchopped offset at tt, slow and fast.
+`make` builds the SAR's co-simulation library from source and runs the system bench at the typical corner, printing its figures. `make test` runs the tests: `signoff run` on each configuration in `signoff/`, then the unit tests of the start-up measurement (`benches/settle.py`) with pytest. `make margins` is a design run (outside CI) that prints headroom, the load's level difference and the unchopped offset at tt, slow and fast.
 
-The project needs these tools of the machine image: ngspice 45 with d_cosim, Verilator, and `signoff`, the sign-off command, which judges every figure against the specification's rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `.ci/run` installs the Debian packages it uses (make, patch) and runs `make test`.
+The project needs these tools of the machine image: ngspice 45 with d_cosim, Verilator, and `signoff`, the sign-off command, which judges every figure against the specification's rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `.ci/run` installs the Debian packages it uses (make, patch) and pytest, and runs `make test`.
 
 The design and its failures are in `doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
