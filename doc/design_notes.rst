@@ -61,7 +61,7 @@ The trim step is two unit currents. The SAR keeps a bit when out is above ref, s
 Recorded design runs
 --------------------
 
-``make margins`` (schematic, choppers static, code 64) at the commit that adds this note:
+``make margins`` (schematic, choppers static, code 64) at commit e14f732:
 
 .. list-table::
    :header-rows: 1
@@ -120,6 +120,11 @@ Noise
 
 The ``noise`` bench (schematic, tt) gives 25.2 nV/rtHz at 100 kHz. The folding sinks dominate (thermal and 1/f), then the pair, the loads and the 1 kohm bridge. The poly resistors make noise in ``.noise``: in the same run, R1 of the divider (1.01 kohm) puts 7.0e-8 V/rtHz on out against 7.07e-8 V/rtHz from the ideal 1 kohm bridge resistor.
 
+Mismatch draws
+--------------
+
+The kit draws each device's mismatch in netlist order, so a numbered sample is a different circuit once a device is added or removed. Figures of single samples quoted below belong to the netlist of their run.
+
 Start-up
 --------
 
@@ -128,17 +133,17 @@ The startup bench starts three copies of the bias block: after a 10 us supply ra
 CPU time
 --------
 
-One run of each long bench, single thread, at tt: system 108 s, mismatch about 45 s a sample, supply 26 s. ``signoff run`` of the whole configuration took 4 min 50 s on 8 cores (36.6 CPU minutes), with 40 mismatch samples.
+One run of each long bench, single thread, at tt: system 108 s, mismatch about 45 s a sample, supply 26 s. ``make test`` (``signoff run`` of the whole configuration with 40 mismatch samples, then the unit tests) took 4 min 36 s on 8 cores (34.7 CPU minutes).
 
 Windows
 -------
 
-Each offset window was moved 20 us earlier in a copy of the system and mismatch benches (schematic, tt, system at 1.8 V and 27 C, mismatch at 1.62 V and -40 C, samples 1 and 2). Earlier is the stricter direction here, because 20 us later would cross the step or the start of chopping. No figure moved by more than 0.03 uV: the residual offset of the system bench read 0.132 and 0.124 uV, the mismatch bench's pre-chop offsets 34.692 and 34.690 uV, and its residual offsets 6.02 and 6.05 uV.
+Each offset window was moved 20 us earlier in a copy of the system and mismatch benches at commit e14f732 (schematic, tt, system at 1.8 V and 27 C, mismatch at 1.62 V and -40 C, samples 1 and 2). Earlier is the stricter direction here, because 20 us later would cross the step or the start of chopping. No figure moved by more than 0.03 uV: the residual offset of the system bench read 0.132 and 0.124 uV, the mismatch bench's pre-chop offsets 34.692 and 34.690 uV, and its residual offsets 6.02 and 6.05 uV.
 
 Skewed pair
 -----------
 
-A copy of the core with an 8 mV source in series with the gate of one side of the pair ran the mismatch bench (schematic, tt, 1.62 V, samples 1 and 2, -40 and 85 C). Every run converged. At -40 C the codes were 7 to 11, the pre-chop offsets 20 to 42 uV and the residual offsets 2.7 to 6.0 uV. At 85 C the codes were 20 to 23, with pre-chop offsets of 63 to 100 uV. These codes put the trim step near 0.15 mV at -40 C and 0.19 mV at 85 C, and the cold range near +/-9.2 mV. The pre-trim figure saturates at about 3 mV in this bench, because out reaches the rail at a gain of 100.
+A copy of the core at commit e14f732 with an 8 mV source in series with the gate of one side of the pair ran the mismatch bench (schematic, tt, 1.62 V, samples 1 and 2, -40 and 85 C). Every run converged. At -40 C the codes were 7 to 11, the pre-chop offsets 20 to 42 uV and the residual offsets 2.7 to 6.0 uV. At 85 C the codes were 20 to 23, with pre-chop offsets of 63 to 100 uV. These codes put the trim step near 0.15 mV at -40 C and 0.19 mV at 85 C, and the cold range near +/-9.2 mV. The pre-trim figure saturates at about 3 mV in this bench, because out reaches the rail at a gain of 100.
 
 Failures and fixes
 ------------------
@@ -149,7 +154,7 @@ Failures and fixes
 4. **Long runs too slow.** With every unit repeated as an instance, the supply bench took 290 s of CPU per ms. Multi-finger devices brought it to 130 s per ms.
 5. **Wrong calibration decisions at 85 C.** The comparator's first cut decided wrongly with out near 5 mV. It was resized (pair 16/0.5, weak tail) and decides correctly from rail to rail at all three corners.
 6. **Slow trials in calibration.** The Miller switch sat between Rz and out. With it open, the floating plate clamped on the switch junctions, and Cc loaded out1 again, so a trial worth about 200 uV took 93 us to cross ref, against the 50 us before the comparator evaluates. The switch is now on the out1 side, and in calibration the plate rests on a copy of the out1 level (an NMOS at the output device's current density). The same trial now crosses in 6 us.
-7. **Pre-chop offset up to one step.** The search truncates, so one 85 C sample ended at 238 uV with the next code 54 uV below zero. The half-step shift recentres the result. The worst of 40 samples is now 157.5 uV.
-8. **Residual offset of 17 uV in one sample.** The NMOS cascodes (20/1) sit after the demodulator. Their mismatch moves the folding-node voltage, and the current that this drives through the sinks and the pair is not chopped. The cascodes are now 80/2 and the same sample reads 6.0 uV. The worst of 40 samples is 11.6 uV against 25 uV, so the stretch row (5 uV) is still missed there.
+7. **Pre-chop offset up to one step.** The search truncates, so one 85 C sample ended at 238 uV with the next code 54 uV below zero. The half-step shift recentres the result. The worst of 40 samples is now 178.8 uV.
+8. **Residual offset of 17 uV in one sample.** The NMOS cascodes (20/1) sit after the demodulator. Their mismatch moves the folding-node voltage, and the current that this drives through the sinks and the pair is not chopped. The cascodes are now 80/2 and the same draw reads 6.0 uV. The worst of 40 samples is 12.6 uV against 25 uV, and the stretch row (5 uV) is still missed in 4 of them.
 9. **Noise bench gave no figure.** A ``save`` line left ``.noise`` no data, and ``meas`` does not work on noise results. The bench now runs a single point at 100 kHz and reads it directly.
 10. **Load margin 0.06 V at slow.** The PMOS cascode bias resistor (50 kohm) left the loads too little drop. It is now 59 kohm, and the slow margin is 0.10 V.

@@ -13,7 +13,7 @@ xbuffer trim_d0 trim_d1 trim_d2 trim_d3 trim_d4 trim_d5 trim_d6 cal_d done_d
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 cal done vdd vss sar_buffer
 
 .model sar_adc_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=1n fall_delay=1n
-.model sar_dac_out dac_bridge out_low=0 out_high=1.8 t_rise=1n t_fall=1n
+.model sar_dac_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .model sar_logic d_cosim simulation="$ROOT/build/sar/sar_cosim.so" delay=1n
 
 .ends vinull

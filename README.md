@@ -56,20 +56,20 @@ Figures from `signoff run signoff/vinull.toml` on the schematic (no layout is dr
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | output change for a 1 mV step (mV) | 98 to 102 | 100.01 | 99.99 | 100.01 | schematic, system bench |
-| residual input offset (uV) | at most 25 (stretch 5) | 0.13 | 0.54 | 0.15 | schematic, system bench |
-| output ripple at 100 kHz (mV pp) | stretch, at most 10 | 1.09 | 1.39 | 0.90 | schematic, system bench |
+| residual input offset (uV) | at most 25 (stretch 5) | 0.14 | 0.54 | 0.15 | schematic, system bench |
+| output ripple at 100 kHz (mV pp) | stretch, at most 10 | 1.09 | 1.39 | 0.91 | schematic, system bench |
 | trim code after calibration | | 63 | 63 | 63 | schematic, system bench |
 | DC open-loop gain (dB) | at least 80 | 119.6 | 119.2 | 117.1 | schematic, loop bench |
 | phase margin at unity feedback (deg) | at least 55 | 88.4 | 92.5 | 86.6 | schematic, loop bench |
 | unity-gain frequency (MHz) | | 1.81 | 1.33 | 2.55 | schematic, loop bench |
 | input noise at 100 kHz (nV/rtHz) | at most 45 | 25.2 | | | schematic, noise bench (.noise estimate) |
 | supply current (uA) | at most 600 | 268.9 | | | schematic, supply bench |
-| bias start-up, worst of three starts (us) | at most 50 | 1.19 | 1.73 | 1.27 | schematic, startup bench |
-| pre-chop offset after calibration, worst sample (uV) | at most 300 | 157.5 | | | schematic, mismatch bench |
-| residual offset, worst sample (uV) | at most 25 (stretch 5) | 11.6 | | | schematic, mismatch bench |
-| pre-trim offset, sigma over 20 samples (uV) | reported only | 478 (-40 C), 445 (85 C) | | | schematic, mismatch bench |
+| bias start-up, worst of three starts (us) | at most 50 | 1.18 | 1.83 | 1.26 | schematic, startup bench |
+| pre-chop offset after calibration, worst sample (uV) | at most 300 | 178.8 | | | schematic, mismatch bench |
+| residual offset, worst sample (uV) | at most 25 (stretch 5) | 12.6 | | | schematic, mismatch bench |
+| pre-trim offset, sigma over 20 samples (uV) | reported only | 711 (-40 C), 647 (85 C) | | | schematic, mismatch bench |
 
-The stretch residual row (5 uV) is missed in 11 of the 40 mismatch runs. The real-number model, the SAR's testbench, reset test and flow, and the drawn core are not built yet; `signoff/pending` lists them.
+The stretch residual row (5 uV) is missed in 4 of the 40 mismatch runs. The real-number model, the SAR's testbench, reset test and flow, and the drawn core are not built yet; `signoff/pending` lists them.
 
 ## Use
 
