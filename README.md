@@ -18,6 +18,28 @@ Every analog block is a hand-written SPICE subcircuit on pfet_01v8, nfet_01v8, r
  bias: constant-gm beta multiplier with start-up, one current line for each consumer
 ```
 
+## Results
+
+Figures from `signoff run signoff/vinull.toml` on the schematic (no layout is drawn yet), at tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low). Mismatch rows are 20 fixed-seed samples at the typical process, 1.62 V, at -40 and 85 C.
+
+| figure | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| output change for a 1 mV step (mV) | 98 to 102 | 100.01 | 99.99 | 100.01 | schematic, system bench |
+| residual input offset (uV) | at most 25 (stretch 5) | 0.14 | 0.54 | 0.15 | schematic, system bench |
+| output ripple at 100 kHz (mV pp) | stretch, at most 10 | 1.09 | 1.39 | 0.91 | schematic, system bench |
+| trim code after calibration | | 63 | 63 | 63 | schematic, system bench |
+| DC open-loop gain (dB) | at least 80 | 119.6 | 119.2 | 117.1 | schematic, loop bench |
+| phase margin at unity feedback (deg) | at least 55 | 88.4 | 92.5 | 86.6 | schematic, loop bench |
+| unity-gain frequency (MHz) | | 1.81 | 1.33 | 2.55 | schematic, loop bench |
+| input noise at 100 kHz (nV/rtHz) | at most 45 | 25.2 | | | schematic, noise bench (.noise estimate) |
+| supply current (uA) | at most 600 | 268.9 | | | schematic, supply bench |
+| bias start-up, worst of three starts (us) | at most 50 | 1.18 | 1.83 | 1.26 | schematic, startup bench |
+| pre-chop offset after calibration, worst sample (uV) | at most 300 | 178.8 | | | schematic, mismatch bench |
+| residual offset, worst sample (uV) | at most 25 (stretch 5) | 12.6 | | | schematic, mismatch bench |
+| pre-trim offset, sigma over 20 samples (uV) | reported only | 711 (-40 C), 647 (85 C) | | | schematic, mismatch bench |
+
+The stretch residual row (5 uV) is missed in 4 of the 40 mismatch runs. The real-number model, the SAR's testbench, reset test and flow, and the drawn core are not built yet; `signoff/pending` lists them.
+
 ## Blocks
 
 | cell | file | contents |
@@ -48,28 +70,6 @@ Every analog block is a hand-written SPICE subcircuit on pfet_01v8, nfet_01v8, r
 | done | out | high once calibration has ended |
 
 Calibration starts at the first calclk rising edge after rst_n rises and takes 8 calclk periods (one settling period and 7 bits, 800 us).
-
-## Results
-
-Figures from `signoff run signoff/vinull.toml` on the schematic (no layout is drawn yet), at tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low). Mismatch rows are 20 fixed-seed samples at the typical process, 1.62 V, at -40 and 85 C.
-
-| figure | limit | tt | slow | fast | source |
-|---|---|---|---|---|---|
-| output change for a 1 mV step (mV) | 98 to 102 | 100.01 | 99.99 | 100.01 | schematic, system bench |
-| residual input offset (uV) | at most 25 (stretch 5) | 0.14 | 0.54 | 0.15 | schematic, system bench |
-| output ripple at 100 kHz (mV pp) | stretch, at most 10 | 1.09 | 1.39 | 0.91 | schematic, system bench |
-| trim code after calibration | | 63 | 63 | 63 | schematic, system bench |
-| DC open-loop gain (dB) | at least 80 | 119.6 | 119.2 | 117.1 | schematic, loop bench |
-| phase margin at unity feedback (deg) | at least 55 | 88.4 | 92.5 | 86.6 | schematic, loop bench |
-| unity-gain frequency (MHz) | | 1.81 | 1.33 | 2.55 | schematic, loop bench |
-| input noise at 100 kHz (nV/rtHz) | at most 45 | 25.2 | | | schematic, noise bench (.noise estimate) |
-| supply current (uA) | at most 600 | 268.9 | | | schematic, supply bench |
-| bias start-up, worst of three starts (us) | at most 50 | 1.18 | 1.83 | 1.26 | schematic, startup bench |
-| pre-chop offset after calibration, worst sample (uV) | at most 300 | 178.8 | | | schematic, mismatch bench |
-| residual offset, worst sample (uV) | at most 25 (stretch 5) | 12.6 | | | schematic, mismatch bench |
-| pre-trim offset, sigma over 20 samples (uV) | reported only | 711 (-40 C), 647 (85 C) | | | schematic, mismatch bench |
-
-The stretch residual row (5 uV) is missed in 4 of the 40 mismatch runs. The real-number model, the SAR's testbench, reset test and flow, and the drawn core are not built yet; `signoff/pending` lists them.
 
 ## Use
 
