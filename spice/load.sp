@@ -1,6 +1,6 @@
 .subckt load casc_p casc_n out1 f1b f2b bias_cascn bias_cascp bias_rep vdd vss
 
-* nmos cascode bias: a half-size replica over 60k puts the cascode sources at i r
+* nmos cascode bias: a half-size replica over 59k puts the cascode sources at i r
 xnbd bias_cascn bias_cascn nlevel vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrnl nlevel vss vss sky130_fd_pr__res_high_po w=0.69 l=124
 
