@@ -18,7 +18,7 @@ The table gives the sizes that set the design and the reason for each. Currents 
    * - input pair
      - 1000/1 a side, 10 fingers
      - 20 uA
-     - VSG near 0.92 V at tt and 1.07 V at ss, -40 C, so the tail keeps 0.22 V at the slow corner; 1000 um2 a side
+     - VSG near 0.92 V at tt; the tail keeps 0.22 V above VDsat at the slow corner; 1000 um2 a side
    * - tail
      - 320/1, 8 fingers of the bias diode
      - 40 uA

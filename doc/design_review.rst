@@ -63,7 +63,7 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
      - ``prechop_offset_uv`` and ``residual_offset_uv`` are absolute values. The model's code error is defined as an absolute difference when that bench is built.
      - ``mismatch`` bench; the model bench is *later*.
    * - D1
-     - Found in design: pfet_01v8 needs a VSG near 0.92 V at tt and 1.07 V at ss and -40 C for 20 uA even at W/L 1000, against the plan's 0.9 V, so the tail has about 0.25 V at the slow corner instead of 0.4 V.
+     - Found in design: pfet_01v8 needs a VSG near 0.92 V at tt for 20 uA even at W/L 1000 (schematic, operating point of ``make margins``), and more at ss and -40 C, so the tail keeps far less than the plan's 0.4 V at the slow corner.
      - loses headroom at slow
      - Tail of W/L 320 (VDsat near 0.07 V), pair well on its common source.
      - ``make margins`` (tail margin 0.22 V at slow).
