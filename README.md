@@ -33,7 +33,7 @@ Figures from `signoff run signoff/vinull.toml` on the schematic (no layout is dr
 | unity-gain frequency (MHz) | | 1.81 | 1.33 | 2.55 | schematic, loop bench |
 | input noise at 100 kHz (nV/rtHz) | at most 45 | 25.2 | | | schematic, noise bench (.noise estimate) |
 | supply current (uA) | at most 600 | 268.9 | | | schematic, supply bench |
-| bias start-up, worst of three starts (us) | at most 50 | 1.18 | 1.83 | 1.26 | schematic, startup bench |
+| bias start-up, worst of three starts (us) | at most 50 | 1.33 | 1.52 | 1.34 | schematic, startup bench |
 | pre-chop offset after calibration, worst sample (uV) | at most 300 | 178.8 | | | schematic, mismatch bench |
 | residual offset, worst sample (uV) | at most 25 (stretch 5) | 12.6 | | | schematic, mismatch bench |
 | pre-trim offset, sigma over 20 samples (uV) | reported only | 711 (-40 C), 647 (85 C) | | | schematic, mismatch bench |
