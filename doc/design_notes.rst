@@ -133,7 +133,7 @@ The startup bench starts three copies of the bias block: after a 10 us supply ra
 CPU time
 --------
 
-One run of each long bench, single thread, at tt: system 108 s, mismatch about 45 s a sample, supply 26 s. ``make test`` (``signoff run`` of the whole configuration with 40 mismatch samples, then the unit tests) took 4 min 36 s on 8 cores (34.7 CPU minutes).
+One run of each long bench, single thread, at tt: system 108 s, mismatch about 45 s a sample, supply 26 s. ``make test`` (``signoff run`` of the whole configuration with 40 mismatch samples, then the unit tests) took 4 min 36 s on 8 cores (34.7 CPU minutes), and ``.ci/run`` in a fresh clone took between 4 min 39 s and 7 min 1 s.
 
 Windows
 -------
