@@ -1,17 +1,31 @@
 CONFIG := signoff/vinull.toml
 CORNERS := tt slow fast
 
-.PHONY: all rtl system test margins clean
+.PHONY: all rtl layout picture system test margins clean
 
 all: system
 
 rtl:
 	$(MAKE) -C rtl
 
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/core.gds
+
+# magic reads the script from stdin's end too, so a script error ends the run instead of a prompt
+build/layout/core.gds: layout/core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null >magic.log 2>&1
+	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/core.gds doc/core_layout.png
+
 system: rtl
 	signoff sim $(CONFIG) system --corner tt
 
-test: rtl
+test: rtl layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \

@@ -50,11 +50,4 @@ xnf1n fold_n f1 casc_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=
 xnf2p fold_p f2 casc_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnf2n fold_n f2 casc_p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* wire loads
-cwgp gate_p vss 20f
-cwgn gate_n vss 20f
-cwfp fold_p vss 30f
-cwfn fold_n vss 30f
-cwcm common vss 30f
-
 .ends core
