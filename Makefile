@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/core.gds
 
-# magic reads the script from stdin's end too, so a script error ends the run instead of a prompt
+# stdin from /dev/null, so a script error ends magic instead of leaving it at its prompt
 build/layout/core.gds: layout/core.tcl
 	mkdir -p build/layout
 	rm -f $@

@@ -1,3 +1,4 @@
+import os
 import struct
 import sys
 import zlib
@@ -26,22 +27,22 @@ def add_text(path, entries):
 def main(gds, png):
     view = lay.LayoutView()
     view.load_layout(gds, True)
+    view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    layout = view.cellview(0).layout()
     for props in view.each_layer():
-        info = layout.get_info(props.layer_index())
-        if (info.layer, info.datatype) in HIDDEN:
+        if (props.source_layer, props.source_datatype) in HIDDEN:
             props.visible = False
-    view.zoom_fit()
-    box = view.box()
+    box = view.cellview(0).cell.dbbox().enlarged(1.0, 1.0)
     height = int(WIDTH * box.height() / box.width())
+    view.resize(WIDTH, height)
+    view.zoom_box(box)
     view.save_image(png, WIDTH, height)
     add_text(png, [
         ("Title", "vinull core layout"),
-        ("Software", "layout/picture.py with KLayout " + lay.Application.version() if hasattr(lay, "Application") else "layout/picture.py with KLayout"),
+        ("Software", "layout/picture.py with KLayout " + db.__version__),
         ("Source", gds + " written by layout/core.tcl in Magic"),
     ])
 
