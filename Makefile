@@ -4,17 +4,31 @@ CROSSINGS := slow,ff_hot_low,ss_hot_low,sf,fs,ss_passives_low,ff_passives_high
 CROSSING_BENCHES := system loop balance bias_loop startup comparator mismatch
 SKEW_CORNERS := tt,fast,$(CROSSINGS)
 
-.PHONY: all rtl system test margins crossings skew clean
+.PHONY: all rtl layout picture system test margins crossings skew clean
 
 all: system
 
 rtl:
 	$(MAKE) -C rtl
 
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/core.gds
+
+# stdin from /dev/null, so a script error ends magic instead of leaving it at its prompt
+build/layout/core.gds: layout/core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null >magic.log 2>&1
+	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/core.gds doc/core_layout.png
+
 system: rtl
 	signoff sim $(CONFIG) system --corner tt
 
-test: rtl
+test: rtl layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
