@@ -1,4 +1,5 @@
 CONFIG := signoff/vinull.toml
+DESIGN := build/design.toml
 CORNERS := tt slow fast
 CROSSINGS := slow,ff_hot_low,ss_hot_low,sf,fs,ss_passives_low,ff_passives_high
 CROSSING_BENCHES := system loop balance bias_loop startup comparator mismatch
@@ -35,17 +36,19 @@ test: rtl layout
 	done
 	python3 -m pytest -q tests
 
-margins:
-	for corner in $(CORNERS); do signoff sim $(CONFIG) margins --corner $$corner --schematic; done
+$(DESIGN): $(CONFIG) signoff/design/runs.toml
+	mkdir -p build
+	printf 'include = ["$(CONFIG)", "signoff/design/runs.toml"]\n' > $@
+
+margins: $(DESIGN)
+	for corner in $(CORNERS); do signoff sim $(DESIGN) margins --corner $$corner --schematic; done
 
 # the whole set of crossings, nominal circuit, outside ci
-crossings: rtl
-	mkdir -p build/crossings
-	printf 'include = ["signoff/vinull.toml", "signoff/crossings/corners.toml"]\n' > build/crossings/vinull.toml
-	signoff sim build/crossings/vinull.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings/run
+crossings: rtl layout $(DESIGN)
+	signoff sim $(DESIGN) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings/run
 
 # calibration from either side: 0.4 mV (about 2.5 trim steps) in series with one pair gate
-skew: rtl
+skew: rtl $(DESIGN)
 	for side in plus minus; do \
 	  copy=build/skew/$$side; rm -rf $$copy; mkdir -p $$copy/build; \
 	  tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $$copy; \
@@ -54,8 +57,8 @@ skew: rtl
 	  sed -i -e 's/^xpa fold_p gate_p /xpa fold_p gate_skew /' \
 	    -e "s/^.ends core/vskew gate_skew gate_p $$skew\n.ends core/" $$copy/spice/core.sp; \
 	  grep -q '^vskew' $$copy/spice/core.sp || exit 1; \
-	  printf 'include = ["signoff/vinull.toml", "signoff/crossings/corners.toml"]\n' > $$copy/build/skew.toml; \
-	  (cd $$copy && signoff sim build/skew.toml mismatch --schematic --corner $(SKEW_CORNERS) --samples 0 -j 8 --out build/run) || exit 1; \
+	  cp $(DESIGN) $$copy/build/; \
+	  (cd $$copy && signoff sim $(DESIGN) mismatch --schematic --corner $(SKEW_CORNERS) --samples 0 -j 8 --out build/run) || exit 1; \
 	done
 
 clean:
