@@ -46,7 +46,16 @@ meas ac unity_hz when gain_db=0
 meas ac phase_at_unity find phase_deg when gain_db=0
 let phase_margin_deg = 180 + phase_at_unity
 let unity_gain_mhz = unity_hz/1e6
+
+* 0 db crossings over the sweep, so that peaking from an inner loop shows
+let above = gain_db gt 0
+let last = length(above) - 1
+let before = last - 1
+let changes = abs(above[1,$&last] - above[0,$&before])
+let gain_crossings = mean(changes)*length(changes)
+
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "unity_gain_mhz = $&unity_gain_mhz"
+echo "gain_crossings = $&gain_crossings"
 .endc
 .end

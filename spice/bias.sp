@@ -1,16 +1,16 @@
-.subckt bias bias_tail bias_sink bias_cascn bias_cascp bias_out bias_dac bias_rep vdd vss
+.subckt bias bias_tail bias_sink bias_cascn bias_cascp bias_out bias_dac bias_rep ndrive ngate vdd vss
 
 * beta multiplier, 5 uA a branch
 * 13.4 k sets 5 uA at tt; the 4:1 pmos pair fixes the pmos gm at about 1/r
 xrs vdd degen vss sky130_fd_pr__res_high_po w=1 l=40
 * w/l 20 holds vsg to 1.2 v at ss, 1.62 v, -40 c, so xnm keeps 0.4 v
 xpd pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xpk1 ngate pgate degen vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xpk2 ngate pgate degen vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xpk3 ngate pgate degen vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xpk4 ngate pgate degen vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpk1 ndrive pgate degen vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpk2 ndrive pgate degen vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpk3 ndrive pgate degen vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpk4 ndrive pgate degen vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * l 8 for the supply rejection of xnm, w/l 5 for low vdsat in the sinks
-xnd ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xnd ndrive ndrive vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xnm pgate ngate vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * start-up

@@ -1,4 +1,4 @@
-.subckt load casc_p casc_n out1 f1b f2b bias_cascn bias_cascp bias_rep vdd vss
+.subckt load casc_p casc_n out1 f1b f2b bias_cascn bias_cascp bias_rep balance load_gate vdd vss
 
 * nmos cascode bias: a half-size replica over 59k puts the cascode sources at i r
 xnbd bias_cascn bias_cascn nlevel vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -39,16 +39,20 @@ xpsd1 sense sense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 xpsd2 sense sense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpsd3 sense sense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * one unit of sense current against one unit of replica current
-xpsm load_gate sense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnrm load_gate bias_rep vss vss sky130_fd_pr__nfet_01v8 w=2.22 l=1 ad=0.64 as=0.64 pd=5.02 ps=5.02
-* mirror to gate coupling: acts as the diode above the balance loop's 3 MHz zero
-xcmg mirror load_gate sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xpsm balance sense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnrm balance bias_rep vss vss sky130_fd_pr__nfet_01v8 w=2.22 l=1 ad=0.64 as=0.64 pd=5.02 ps=5.02
+* balance loop compensation: cc splits the poles of mirror and the common gate,
+* and the 10k in series moves its zero into the left half plane (70 deg at ff against 51 without)
+xrmg mirror coupling vss sky130_fd_pr__res_high_po w=1 l=30
+xcmg coupling load_gate sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * wire loads
 cwcp casc_p vss 20f
 cwcn casc_n vss 20f
 cwo1 out1 vss 50f
 cwmr mirror vss 30f
-cwlg load_gate vss 20f
+cwba balance vss 10f
+cwlg load_gate vss 10f
+cwcu coupling vss 10f
 
 .ends load
