@@ -19,7 +19,7 @@ xdut vdd 0 inp ref out chop calclk rst_n trim0 trim1 trim2 trim3 trim4 trim5 tri
 cload out 0 10p
 
 .control
-save v(out) v(ref) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
+save v(out) v(ref) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(vdd) v(xdut.xamp.xstage.plate)
 tran 20n 1400u 0 1u
 
 * reset at code 64, calibration 200 to 1000 us, static to 1200 us, chopped to 1400 us
@@ -32,6 +32,12 @@ meas tran ref_chopped avg v(ref) from=1360u to=1400u
 let pretrim_offset_uv = (out_pretrim - ref_pretrim)/100*1e6
 let prechop_offset_uv = abs(out_prechop - ref_prechop)/100*1e6
 let residual_offset_uv = abs(out_chopped - ref_chopped)/100*1e6
+
+* miller plate in calibration, within the rails while the switch is open
+let plate = v(xdut.xamp.xstage.plate)
+let plate_gap = v(vdd) - plate
+meas tran plate_min_v min plate from=200u to=1000u
+meas tran plate_headroom_v min plate_gap from=200u to=1000u
 
 meas tran bit0 find v(trim0) at=1400u
 meas tran bit1 find v(trim1) at=1400u

@@ -21,7 +21,7 @@ xdut vdd 0 inp ref out chop calclk rst_n trim0 trim1 trim2 trim3 trim4 trim5 tri
 cload out 0 10p
 
 .control
-save v(out) v(ref) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(done)
+save v(out) v(ref) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(done) v(vdd) v(xdut.xamp.xstage.plate)
 tran 20n 1420u 0 1u
 
 * calibration ends at 1000 us, the step comes at 1300 us
@@ -33,6 +33,12 @@ meas tran out_min min v(out) from=1260u to=1300u
 let step_mv = (out_step - out_rest)*1e3
 let residual_offset_uv = abs(out_rest - ref_rest)/100*1e6
 let ripple_mvpp = (out_max - out_min)*1e3
+
+* miller plate in calibration, within the rails while the switch is open
+let plate = v(xdut.xamp.xstage.plate)
+let plate_gap = v(vdd) - plate
+meas tran plate_min_v min plate from=200u to=1000u
+meas tran plate_headroom_v min plate_gap from=200u to=1000u
 
 meas tran bit0 find v(trim0) at=1420u
 meas tran bit1 find v(trim1) at=1420u

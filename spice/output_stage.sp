@@ -12,11 +12,18 @@ xnms out1 calonb plate vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=
 xpms out1 calon plate vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * in calibration the plate rests on a copy of the out1 level
-* a floating plate clamped on its switch junctions and dragged cc onto out1 or out
-xnhs plate calon hold vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xphs plate calonb hold vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xphd hold bias_out vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 2 uA at the output device's current density
+* the hold must source as well as sink: when out falls from the rail, cc pulls the plate down
+* by up to 300 uA, and a plate under vss turns the open switch on and loads out1 again
+xnhs plate calon hold vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xphs plate calonb hold vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* hold reference: 2 uA at the output device's current density, one vgs below the follower's gate
+xphd hold_gate bias_out vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnhg hold_gate hold_gate hold_ref vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnhr hold_ref hold_ref vss vss sky130_fd_pr__nfet_01v8 w=2.67 l=1 ad=0.77 as=0.77 pd=5.92 ps=5.92
+
+* push-pull hold: the follower sources, the diode sinks, 2 uA between them
+xnhf vdd hold_gate hold vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xnhd hold hold vss vss sky130_fd_pr__nfet_01v8 w=2.67 l=1 ad=0.77 as=0.77 pd=5.92 ps=5.92
 
 * miller branch: 30 pF for a 2 MHz gbw, rz above 1/gm2 to pull the zero left
