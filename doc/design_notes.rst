@@ -1,7 +1,7 @@
 Design notes
 ============
 
-The input stage is a PMOS folded cascode whose pair runs near weak inversion at 20 uA a side. CH1 chops the pair's gates, CH2 demodulates between the folding nodes and the NMOS cascode sources, and CH3 exchanges the two PMOS load transistors on their drains. The trim DAC injects at the folding nodes, inside the CH2 envelope, so in amplify mode the trim is chopped together with the offset that it cancels. Every figure below comes from the schematic (no layout exists yet) unless it says otherwise.
+The input stage is a PMOS folded cascode whose pair runs near weak inversion at 20 uA a side. CH1 chops the pair's gates, CH2 demodulates between the folding nodes and the NMOS cascode sources, and CH3 exchanges the two PMOS load transistors on their drains. The trim DAC injects at the folding nodes, inside the CH2 envelope, so in amplify mode the trim is chopped together with the offset that it cancels. CH1, the pair and tail, the sinks and CH2 form the cell ``core``, which is drawn and extracted (capacitance only), so every whole-circuit figure from ``signoff run`` or ``signoff sim`` without ``--schematic`` comes from the extracted core with the other blocks as schematics. Each figure below names its source.
 
 Operating point
 ---------------
@@ -115,6 +115,109 @@ The static offsets include the half-step shift of the amplify mode, which choppi
 
 The ``loop`` bench of ``signoff run signoff/vinull.toml`` gives stage 1 a DC gain of 82.5, 81.6 and 81.1 dB at tt, slow and fast, so dV/A1 stays under 0.5 uV. The divider's current with the loop closed is under 2 nA.
 
+Layout
+------
+
+``layout/core.tcl`` draws the core in Magic from the kit's device generators and its own straight wires (metal 2 horizontal, metal 3 vertical), and ``make layout`` writes ``build/layout/core.gds``.
+
+The pair is two abutted rows of 22 fingers of 50/1, each with a dummy finger at both ends. Its drain columns run ABBA in one row and BAAB in the other, so the two sides share one centroid. The sources and the dummies reach a guard ring that is also the well tap, because the pair's n-well sits on the common node, apart from the vdd well of the tail and the switches. The sinks are two rows of 14 fingers of 7.7/4, interleaved p and n with the two-finger diode in the middle. They have no end dummies, because 13 fingers a side is odd and each row has to end on drain columns, so a dummy would sit on a fold node. The tail is 9 fingers with the diode finger at one end. CH1 and CH2 are single-finger switches, and the right half of each is the mirror of the left with the p and n nets exchanged, so each switch of a pair sees the same wiring.
+
+``signoff run signoff/core.toml`` gives zero DRC errors (KLayout's deck and Magic's rules), an LVS match of 31 devices and 19 ports, an area of 9352.6 um2 and 1092 fF of wiring capacitance. By net, in the extracted netlist of that run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - wiring (fF)
+   * - common
+     - 624
+   * - vss
+     - 487
+   * - fold_p, fold_n
+     - 176, 175
+   * - gate_n, gate_p
+     - 163, 160
+   * - vdd
+     - 151
+   * - bias_sink
+     - 96
+   * - bias_tail
+     - 52
+   * - inp, inn
+     - 17 each
+   * - ref
+     - 15
+   * - clocks
+     - 2 to 7 each
+
+The schematic had estimated 20 fF on each gate and 30 fF on each fold node and on the common node, so the drawn wiring is several times heavier. The loop figures barely moved. In the same configuration the extracted core gives a DC gain of 119.62, 119.25 and 117.12 dB at tt, slow and fast. The ``loop`` bench of signoff/vinull.toml with the extracted core gives 88.17, 92.31 and 86.32 deg of phase margin at 1.810, 1.323 and 2.546 MHz, and with ``--schematic`` at tt it gives 88.46 deg at 1.813 MHz. ``layout/picture.py`` draws ``doc/core_layout.png`` from the built GDS.
+
+Loops
+-----
+
+Each feedback loop is broken by a series voltage probe and a current probe beside it, with the DC path intact, and two AC sweeps are combined (Middlebrook's double injection). Neither side of the balance loop's or the beta multiplier's break is a bare gate, and a voltage injection alone read +16.8 dB at high frequency in the beta multiplier. A cell whose loop is broken has two ports for the two sides of the break, which the amplifier straps to one net. The load has ``balance`` (the balance amplifier's output) and ``load_gate`` (the load gates with the compensation capacitor), and the bias block has ``ndrive`` (the PMOS mirror drains with the NMOS diode) and ``ngate`` (every NMOS gate, start-up included). The capacitor stays on the load side of the break, because on the other side it closes a second loop around the sense stage that the probe would not break. Each bench counts the 0 dB crossings of its loop gain over the whole sweep with vector arithmetic, so peaking from an inner loop cannot hide.
+
+From ``signoff sim signoff/vinull.toml B --corner C`` on the tree of commit 79d882e (schematic core with its estimated wire loads, before the layout):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+     - fs
+     - sf
+   * - balance loop, phase margin (deg)
+     - 75.70
+     - 79.87
+     - 69.95
+     - 76.12
+     - 75.32
+   * - balance loop, crossover (MHz)
+     - 5.18
+     - 3.57
+     - 7.10
+     - 5.17
+     - 5.18
+   * - balance loop, DC gain (dB)
+     - 121.0
+     - 118.8
+     - 119.6
+     - 121.6
+     - 120.4
+   * - beta multiplier, highest loop gain (dB)
+     - -6.78
+     - -6.81
+     - -6.62
+     - -6.79
+     - -6.77
+   * - main loop, DC gain (dB)
+     - 119.62
+     - 119.20
+     - 117.15
+     - 119.75
+     - 119.42
+   * - main loop, phase margin (deg)
+     - 88.07
+     - 92.26
+     - 86.16
+     - 88.34
+     - 87.91
+   * - main loop, crossover (MHz)
+     - 1.82
+     - 1.33
+     - 2.56
+     - 1.82
+     - 1.82
+
+Each loop crosses 0 dB exactly once at every corner, and the beta multiplier's highest loop gain is its DC value.
+
+Miller plate
+------------
+
+In calibration the Miller switch opens and the plate of Cc rests on a hold node at the out1 level. An NMOS follower (20/1), whose gate sits one VGS above a 2 uA replica of the out1 level, sources current into the plate, and a 2 uA diode sinks it. The system and mismatch benches print the plate's lowest level and its distance below vdd between 200 and 1000 us. On the tree of commit 79d882e (schematic core with estimated wire loads) the plate stayed between 0.595 V and vdd - 0.550 V in the system bench at tt, and between 0.263 V and vdd - 1.049 V in the nominal mismatch bench at fs, where the old hold let it fall to -0.497 V. Over 20 mismatch samples at 1.62 V its lowest level was 0.340 V at -40 C and 0.180 V at 85 C.
+
 Noise
 -----
 
@@ -158,3 +261,8 @@ Failures and fixes
 8. **Residual offset of 17 uV in one sample.** The NMOS cascodes (20/1) sit after the demodulator. Their mismatch moves the folding-node voltage, and the current that this drives through the sinks and the pair is not chopped. The cascodes are now 80/2 and the same draw reads 6.0 uV. The worst of 40 samples is 12.6 uV against 25 uV, and the stretch row (5 uV) is still missed in 4 of them.
 9. **Noise bench gave no figure.** A ``save`` line left ``.noise`` no data, and ``meas`` does not work on noise results. The bench now runs a single point at 100 kHz and reads it directly.
 10. **Load margin 0.06 V at slow.** The PMOS cascode bias resistor (50 kohm) left the loads too little drop. It is now 59 kohm, and the slow margin is 0.10 V.
+11. **Sink end dummies in LVS.** Dummies with source and drain on a fold node and the gate on vss are not dropped as shorted devices, so LVS found two extra NMOS. The sinks are drawn without end dummies.
+12. **Metal 1 gap in the pair's ring.** The ring sides of the two abutted pair rows left a gap under 0.14 um where they met. A via stack covers the junction.
+13. **Metal 1 area of the switch gates.** The unused gate contacts of the single-finger switches were under the 0.083 um2 minimum area. Their metal 1 is extended by 85 nm.
+14. **Balance loop margin of 50.8 deg at fast.** The capacitor from the reference branch to the common gate split the poles, but its right-half-plane zero (load gm over 1 pF) sat near the 7 MHz crossover. A 10 kohm res_high_po in series moves the zero into the left half plane, and the margin is 69.9 deg at fast. It raised the ripple at tt from 1.087 to 1.162 mV pp (schematic, system bench).
+15. **Miller plate below ground in calibration.** The hold sourced only 2 uA, so when out fell from the rail, Cc pulled the plate to -0.50 V and the open switch conducted. The NMOS follower now sources current, and the hold switches are 10 um wide. The hold costs 2 uA more.
