@@ -8,55 +8,50 @@ xsn2 clock_n calclk schmitt_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.121
 xsn1 schmitt_n calclk vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsn3 schmitt_n clock_n vdd vss sky130_fd_pr__nfet_01v8 l=0.3 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak feedback, narrow hysteresis
 
-* evaluate while calclk is low and cal is high
-xqp1 reset_request clock_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xqp2 reset_request cal vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xqn1 reset_request clock_n request_mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xqn2 request_mid cal vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xep evaluate reset_request vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xen evaluate reset_request vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrp reset evaluate vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives tail and reset switches
-xrn reset evaluate vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* hold while calclk and cal are high, track otherwise
+xcp cal_n cal vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcn cal_n cal vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp1 hold_mid clock_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xhp2 hold cal_n hold_mid vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xhn1 hold clock_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhn2 hold cal_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtp track hold vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtn track hold vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* strongarm tail and input pair
-* the starved tail keeps the pair's gm/id high, so the integration phase gains
-* enough to hide the latch pairs' mismatch
-xtail tail reset vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starved, pair near weak inversion
-xpo drain_out out tail vdd sky130_fd_pr__pfet_01v8 l=0.5 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8 um2, high gm/id for preamp gain
-xpr drain_ref ref tail vdd sky130_fd_pr__pfet_01v8 l=0.5 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8 um2, high gm/id for preamp gain
+* two-stage comparator, on through calibration
+* out sits on 10 pF behind the open-loop stage while ref is held by its source, so
+* a clocked input would kick out and not ref. These gates never switch, and with no
+* positive feedback a 0.5 mV input has one operating point.
+xat amp_tail cal_n vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2.5 uA at tt, 1.1 uA slow, off outside calibration
+xao amp_out out amp_tail amp_tail sky130_fd_pr__pfet_01v8 l=1 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id near 17, 20 um2
+xar amp_ref ref amp_tail amp_tail sky130_fd_pr__pfet_01v8 l=1 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id near 17, 20 um2
+xmr amp_ref amp_ref vss vss sky130_fd_pr__nfet_01v8 l=2 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo amp_out amp_ref vss vss sky130_fd_pr__nfet_01v8 l=2 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* regenerative latch
-xlpo latch_out latch_ref drain_out vdd sky130_fd_pr__pfet_01v8 l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um2, offset divided by preamp gain
-xlpr latch_ref latch_out drain_ref vdd sky130_fd_pr__pfet_01v8 l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um2, offset divided by preamp gain
-xlno latch_out latch_ref vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um2
-xlnr latch_ref latch_out vss vss sky130_fd_pr__nfet_01v8 l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um2
+* second stage, copies of the mirror, balanced where amp_out = amp_ref
+* above rises when out is above ref
+xsr mirror amp_ref vss vss sky130_fd_pr__nfet_01v8 l=2 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xso above amp_out vss vss sky130_fd_pr__nfet_01v8 l=2 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpm mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpa above mirror vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* reset switches
-xcdo drain_out reset vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcdr drain_ref reset vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclo latch_out reset vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclr latch_ref reset vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* held low outside calibration, where both stages are off
+xoff above cal_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* latch output inverters
-* a weak nmos raises the trip point above the common-mode rise that both
-* latch outputs share before they separate
-xwop won_out_n latch_out vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwon won_out_n latch_out vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, high trip point
-xwrp won_ref_n latch_ref vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwrn won_ref_n latch_ref vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, high trip point
+* logic level
+xip below above vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xin below above vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* nand sr latch, holds through reset
-xhsp1 state won_ref_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xhsp2 state state_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xhsn1 state won_ref_n state_mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xhsn2 state_mid state_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xhrp1 state_n won_out_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xhrp2 state_n state vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xhrn1 state_n won_out_n state_n_mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xhrn2 state_n_mid state vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* track and hold on a capacitor
+* a latch would hold the decision as well, but with the 0.5 to 1 us time steps
+* of the calibration benches one that switches inside a step can settle on its
+* metastable point or flip, so the held node has no positive feedback.
+xsn held track below vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsp held hold below vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold held vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 ff against the switch's leakage and charge
 
 * decision output
-xdp dec state_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xdn dec state_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdp dec held vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdn dec held vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 .ends comparator
