@@ -26,16 +26,28 @@ xrn reset evaluate vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.
 xat amp_tail cal_n vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2.5 uA at tt, 1.1 uA slow, off outside calibration
 xao amp_out out amp_tail amp_tail sky130_fd_pr__pfet_01v8 l=1 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id near 17, 20 um2
 xar amp_ref ref amp_tail amp_tail sky130_fd_pr__pfet_01v8 l=1 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id near 17, 20 um2
-xmr amp_ref amp_ref vss vss sky130_fd_pr__nfet_01v8 l=2 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, near threshold, keeps amp_ref low for the strongarm pair
-xmo amp_out amp_ref vss vss sky130_fd_pr__nfet_01v8 l=2 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, near threshold, keeps amp_ref low for the strongarm pair
-xoc amp_out vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ takes the kick from the pair gate
-xrc amp_ref vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ takes the kick from the pair gate
+xmr amp_ref amp_ref vss vss sky130_fd_pr__nfet_01v8 l=2 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo amp_out amp_ref vss vss sky130_fd_pr__nfet_01v8 l=2 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* second gain stage, copies of the mirror, balanced where amp_out = amp_ref
+xsr mirror amp_ref vss vss sky130_fd_pr__nfet_01v8 l=2 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xso above amp_out vss vss sky130_fd_pr__nfet_01v8 l=2 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpm mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb2 above mirror vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoff above cal_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* full-swing complementary levels for the strongarm gates
+* equal, low impedances on both gates, so its kickback is common mode
+xip below above vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xin below above vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbp above_level below vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbn above_level below vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * strongarm tail and input pair
-* amp_out falls below amp_ref when out is above ref
+* below is low when out is above ref
 xtail tail reset vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, limits the current at fast corners
-xpa drain_above amp_out tail vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide and short, near weak inversion, low threshold at 1.62 v
-xpb drain_below amp_ref tail vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide and short, near weak inversion, low threshold at 1.62 v
+xpa drain_above below tail vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb drain_below above_level tail vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * drain caps
 * about 100 ff on each drain stretches the integration to tens of ns, over
