@@ -213,6 +213,15 @@ From ``signoff sim signoff/vinull.toml B --corner C`` on the tree of commit 79d8
 
 Each loop crosses 0 dB exactly once at every corner, and the beta multiplier's highest loop gain is its DC value.
 
+Comparator
+----------
+
+The comparator reads the sign of out - ref while the amplifier runs open loop in calibration. A static PMOS preamplifier (20/1 pair, NMOS mirror, 2.5 uA at tt from a 0.42/4 tail that cal switches on) and a gain stage built from copies of its mirror drive two equal inverters, whose complementary full-swing outputs are the gates of a PMOS-input StrongARM. The StrongARM evaluates while calclk is low and cal is high, and a NAND SR latch, whose inputs are gated by the evaluate phase, holds the decision through reset until the SAR samples it at the next calclk rising edge. The gates on out never switch, so nothing kicks out, which sits on 10 pF behind 35 to 57 kohm in calibration. The StrongARM's own kick lands on two equal low impedances, so it is common mode, and its pair is either fully on or off at every corner.
+
+The ``comparator`` bench drives out through 56 kohm (the open-loop output resistance of the second stage, 35 kohm at 0.3 V and 51 to 57 kohm at 1 V) with 10 pF and the divider, from source levels computed so that out lands at each intended level, and loads dec with one small inverter. Every ordered pair of out - ref at +0.5 mV, -0.5 mV, out at 3 mV and out at vdd - 3 mV follows once. ``signoff sim signoff/vinull.toml comparator --corner tt,slow,fast,fs,sf`` at commit a2608a5 gave no wrong decision at any corner and hold margins from 49.935 us (slow) to 49.978 us (fast), so dec settles within about 65 ns of the evaluation's start and holds for the rest of the phase.
+
+The calibration benches (system, mismatch and comparator) run with gear integration and a charge tolerance of 0.1 fC. A latch node holds a few fC, under the default chgtol of 10 fC, so the step control ignored it, and with the defaults a resolved latch and, in another run, a held SR latch flipped at a calclk edge with nothing driving them. With the tighter tolerance both the StrongARM and the SR latch hold.
+
 Miller plate
 ------------
 
@@ -266,3 +275,6 @@ Failures and fixes
 13. **Metal 1 area of the switch gates.** The unused gate contacts of the single-finger switches were under the 0.083 um2 minimum area. Their metal 1 is extended by 85 nm.
 14. **Balance loop margin of 50.8 deg at fast.** The capacitor from the reference branch to the common gate split the poles, but its right-half-plane zero (load gm over 1 pF) sat near the 7 MHz crossover. A 10 kohm res_high_po in series moves the zero into the left half plane, and the margin is 69.9 deg at fast. It raised the ripple at tt from 1.087 to 1.162 mV pp (schematic, system bench).
 15. **Miller plate below ground in calibration.** The hold sourced only 2 uA, so when out fell from the rail, Cc pulled the plate to -0.50 V and the open switch conducted. The NMOS follower now sources current, and the hold switches are 10 um wide. The hold costs 2 uA more.
+16. **Wrong decisions with out near ground.** The first StrongARM took out and ref on its pair directly, behind a starved 1/1 tail. With out near ground both input devices ran in deep triode, the pair passed almost none of the input difference, and at fs calibration ended at code 80 with 2.9 mV of pre-chop offset. The static preamplifier and gain stage now take out and ref, and the StrongARM sees full-swing levels.
+17. **Held latches flipped at calclk edges.** In the system bench at fs a fully resolved StrongARM flipped in one time step while calclk rose through 0.62 V, and in the comparator bench a held NAND SR latch flipped while its inputs were idle. Gear integration alone moved the flips to other corners. The latch nodes hold less charge than the default chgtol, so the step control ignored them. The calibration benches now set chgtol to 0.1 fC, and every corner decides correctly.
+18. **StrongARM gates on unequal impedances.** A StrongARM fed from the preamplifier's high-impedance output and its diode node turned its own kickback into a difference that reached the size of a 0.5 mV input, and at slow its pair sat below threshold at the diode level (0.72 V), so decisions took 0.2 to 1.3 us. Two equal inverters now drive its gates from rail to rail.

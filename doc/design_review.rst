@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. The reviewers worked concrete cases through it by hand and reported faults that they could show, and a second reading of the plan and the specification added two more cases (S1 and S2). The table keeps each case, its severity, the fix taken in the design and the run that covers it. A run marked *later* belongs to work that is not built yet and is listed in ``signoff/pending``.
+The plan was reviewed before any circuit was designed. The reviewers worked concrete cases through it by hand and reported faults that they could show, and a second reading of the plan and the specification added two more cases (S1 and S2). A later review of the netlists and waveforms found R9 to R12, and the plan as changed for them was reviewed again by a reviewer who had no part in it (V1 to V5). The table keeps each case, its severity, the fix taken in the design and the run that covers it. A run marked *later* belongs to work that is not built yet and is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,48 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
      - loses headroom at slow
      - Tail of W/L 320 (VDsat near 0.07 V), pair well on its common source.
      - ``make margins`` (tail margin 0.22 V at slow).
+   * - R9
+     - The balance loop's stability was not shown, and the main loop bench could not see peaking from an inner loop. Once measured, the balance loop had 50.8 deg at fast, because the right-half-plane zero of its 1 pF capacitor sat near the 7 MHz crossover.
+     - blocks the balance margin row
+     - 10 kohm in series with the capacitor. The load and the bias block have a port for each side of their loop's break, strapped in the amplifier, so a bench can insert the probes.
+     - ``balance`` bench (phase margin, crossover, DC gain, 0 dB crossings) and ``bias_loop`` bench (highest loop gain of the beta multiplier) at every corner; ``loop`` bench counts the main loop's 0 dB crossings.
+   * - R10
+     - The Miller plate's hold sourced only 2 uA. When out fell from the rail in calibration, Cc dragged the plate to -0.48 V (fs) and the open switch conducted.
+     - slows calibration trials and loads out1
+     - An NMOS follower one VGS above a replica of the out1 level sources current, and the diode sinks. The hold switches are 10 um wide.
+     - ``plate_min_v`` and ``plate_headroom_v`` of the ``system`` bench at every corner and of the 40 mismatch runs, each with a row.
+   * - R11
+     - Every corner ended calibration at code 63 (one drop, then six keeps), so falling trials and small residuals at slow and fast were never exercised.
+     - leaves the search unproved away from tt
+     - ``make skew`` runs the nominal mismatch bench in a copy of the project with 0.4 mV (about 2.5 steps) in series with one pair gate, of either sign, at tt, fast and each crossing.
+     - ``make skew`` (design notes, outside CI).
+   * - R12
+     - The comparator decided wrongly with out near ground. Its starved StrongARM tail left both input devices in deep triode, and at fs calibration ended at code 80 with 2.9 mV of pre-chop offset. A held decision also flipped on a calclk rising edge.
+     - blocks the pre-chop rows at fs
+     - A static preamplifier and gain stage (gates on out never switch, so nothing kicks out) drive the PMOS StrongARM's gates at full swing from two inverters, and the NAND SR latch holds the decision. The flip on the calclk edge came from the transient's step control, which ignored latch nodes holding less charge than the default chgtol. The calibration benches run with gear integration and chgtol of 0.1 fC.
+     - ``comparator`` bench (0.5 mV and rail overdrive of both signs in both orders, wrong decisions and hold margin) at every corner with rows; nominal ``mismatch`` bench at fs and sf with a row; fs and sf are corners of the CI configuration.
+   * - V1
+     - The trim DAC's single- and two-finger groups (bits 0 and 1) carry 40 nA a finger against 30.4 nA for bits 2 to 6, and the half-step device (1.25/8) carries 34 to 37 nA where 15.2 nA was meant. The half-step shift is then 1.12 steps at tt and 1.22 at fs, and at fs the midscale step (63 to 64) is reversed (DNL -1.19), which is where every nominal calibration ends.
+     - loses margin on the pre-chop rows; explains the fs calibration at code 64 with 146.8 uV
+     - FIX_V1
+     - COVER_V1
+   * - V2
+     - With a true half-step shift the nominal circuit ends within about 85 uV, so the 150 uV nominal row passes a one-code error such as the fs result.
+     - leaves the fs calibration uncovered
+     - FIX_V2
+     - Nominal ``mismatch`` bench at fs and sf.
+   * - V3
+     - A StrongARM whose gates take the preamplifier's high-impedance output and its low-impedance diode node sees its own kickback as a difference (worked at tt with a 16/0.5 pair: -68 mV of preamplified signal fell to -1.4 mV within 3 ns and the latch resolved the wrong way).
+     - blocks the comparator decision row at small overdrive
+     - The StrongARM's gates are driven at full swing by two equal CMOS inverters, so the kick lands on equal low impedances.
+     - ``comparator`` bench at every corner.
+   * - V4
+     - The comparator bench drives out through 56 kohm against the 101 kohm divider, so out may not reach the rails.
+     - would leave the rail cases untested
+     - No change. The bench's source levels are computed through the divider, and its record shows out within 16 mV of ground and 76 mV of vdd at fast (passives low), and closer at the other corners.
+     - ``comparator`` bench record (``sign`` at each sampling edge).
+   * - V5
+     - With the preamplifier's diode level (0.72 V at slow) on its gates, the StrongARM's PMOS pair is below threshold at slow and decides in 0.5 to 1.3 us against the plan's 100 ns.
+     - loses the comparator's speed budget at slow
+     - The gates now swing from rail to rail, so the pair is fully on or off.
+     - ``comparator`` bench hold margin (49.9 us at slow, so the decision comes within 0.1 us of the evaluation's start).
