@@ -220,7 +220,7 @@ The comparator reads the sign of out - ref while the amplifier runs open loop in
 
 The ``comparator`` bench drives out through 56 kohm (the open-loop output resistance of the second stage, 35 kohm at 0.3 V and 51 to 57 kohm at 1 V) with 10 pF and the divider, from source levels computed so that out lands at each intended level, and loads dec with one small inverter. Every ordered pair of out - ref at +0.5 mV, -0.5 mV, out at 3 mV and out at vdd - 3 mV follows once. ``signoff sim signoff/vinull.toml comparator --corner tt,slow,fast,fs,sf`` at commit a2608a5 gave no wrong decision at any corner and hold margins from 49.935 us (slow) to 49.978 us (fast), so dec settles within about 65 ns of the evaluation's start and holds for the rest of the phase.
 
-The calibration benches (system, mismatch and comparator) run with gear integration and a charge tolerance of 0.1 fC. A latch node holds a few fC, under the default chgtol of 10 fC, so the step control ignored it, and with the defaults a resolved latch and, in another run, a held SR latch flipped at a calclk edge with nothing driving them. With the tighter tolerance both the StrongARM and the SR latch hold.
+The calibration benches (system, mismatch and comparator) run with gear integration and a charge tolerance of 0.1 fC, because a latch node holds less charge than the default chgtol of 10 fC and the step control would not watch it (failure 17). The final comparator also decides correctly with ngspice's defaults, in the comparator bench at every corner and in the system bench at fs and slow (scratch copies of the two benches without the option line, at commit a2608a5), so the setting stays as a guard.
 
 Miller plate
 ------------
@@ -276,5 +276,5 @@ Failures and fixes
 14. **Balance loop margin of 50.8 deg at fast.** The capacitor from the reference branch to the common gate split the poles, but its right-half-plane zero (load gm over 1 pF) sat near the 7 MHz crossover. A 10 kohm res_high_po in series moves the zero into the left half plane, and the margin is 69.9 deg at fast. It raised the ripple at tt from 1.087 to 1.162 mV pp (schematic, system bench).
 15. **Miller plate below ground in calibration.** The hold sourced only 2 uA, so when out fell from the rail, Cc pulled the plate to -0.50 V and the open switch conducted. The NMOS follower now sources current, and the hold switches are 10 um wide. The hold costs 2 uA more.
 16. **Wrong decisions with out near ground.** The first StrongARM took out and ref on its pair directly, behind a starved 1/1 tail. With out near ground both input devices ran in deep triode, the pair passed almost none of the input difference, and at fs calibration ended at code 80 with 2.9 mV of pre-chop offset. The static preamplifier and gain stage now take out and ref, and the StrongARM sees full-swing levels.
-17. **Held latches flipped at calclk edges.** In the system bench at fs a fully resolved StrongARM flipped in one time step while calclk rose through 0.62 V, and in the comparator bench a held NAND SR latch flipped while its inputs were idle. Gear integration alone moved the flips to other corners. The latch nodes hold less charge than the default chgtol, so the step control ignored them. The calibration benches now set chgtol to 0.1 fC, and every corner decides correctly.
+17. **Held latches flipped at calclk edges.** With the preamplifier's single-ended output on the StrongARM, a fully resolved StrongARM flipped in one time step in the system bench at fs while calclk rose through 0.62 V, and under gear integration a held NAND SR latch flipped in the comparator bench at fast while its inputs were idle. Those latch nodes hold less charge than the default chgtol, so the step control did not watch them. The calibration benches now set gear integration and a chgtol of 0.1 fC, and the comparator no longer leaves a decision on a weak latch (failure 18).
 18. **StrongARM gates on unequal impedances.** A StrongARM fed from the preamplifier's high-impedance output and its diode node turned its own kickback into a difference that reached the size of a 0.5 mV input, and at slow its pair sat below threshold at the diode level (0.72 V), so decisions took 0.2 to 1.3 us. Two equal inverters now drive its gates from rail to rail.
