@@ -57,7 +57,10 @@ xni6 trim6_b trim6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 
 
 * half step: a half unit on fold_n in calibration and on fold_p after it
 * the search truncates, so it ends within one step above zero, and this recentres it
-xph halfstep bias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=8 ad=0.36 as=0.36 pd=3.08 ps=3.08
+* the half unit is two unit fingers in series: one finger of w 1.25 gave 0.87 of a unit at tt
+* and 0.90 at fs (narrow-width shift), which made the shift nearly a whole step
+xphs halfstep_mid bias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=8 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xph halfstep bias_dac halfstep_mid vdd sky130_fd_pr__pfet_01v8 w=2.5 l=8 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xphp fold_p calon halfstep vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xphn fold_n calonb halfstep vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
