@@ -56,7 +56,7 @@ The load's common gate is driven by a balance amplifier. A sense NMOS on the ref
 
 Groups whose matching matters (pair, sinks, tail, trim groups) are single multi-finger devices. The kit draws one mismatch value for the whole area of such a device, which has the statistics of the same number of repeated fingers. No m= is used anywhere.
 
-The trim step is two unit currents. The SAR keeps a bit when out is above ref, so it truncates and would end up to one step above zero. A half-unit source sits on fold_n during calibration and on fold_p after it, which recentres the result.
+The trim step is two unit currents. The SAR keeps a bit when out is above ref, so it truncates and would end up to one step above zero. A half-unit source sits on fold_n during calibration and on fold_p after it, which recentres the result. The half unit is two unit fingers in series, because a single narrow finger does not scale (failure 19).
 
 Recorded design runs
 --------------------
@@ -278,3 +278,4 @@ Failures and fixes
 16. **Wrong decisions with out near ground.** The first StrongARM took out and ref on its pair directly, behind a starved 1/1 tail. With out near ground both input devices ran in deep triode, the pair passed almost none of the input difference, and at fs calibration ended at code 80 with 2.9 mV of pre-chop offset. The static preamplifier and gain stage now take out and ref, and the StrongARM sees full-swing levels.
 17. **Held latches flipped at calclk edges.** With the preamplifier's single-ended output on the StrongARM, a fully resolved StrongARM flipped in one time step in the system bench at fs while calclk rose through 0.62 V, and under gear integration a held NAND SR latch flipped in the comparator bench at fast while its inputs were idle. Those latch nodes hold less charge than the default chgtol, so the step control did not watch them. The calibration benches now set gear integration and a chgtol of 0.1 fC, and the comparator no longer leaves a decision on a weak latch (failure 18).
 18. **StrongARM gates on unequal impedances.** A StrongARM fed from the preamplifier's high-impedance output and its diode node turned its own kickback into a difference that reached the size of a 0.5 mV input, and at slow its pair sat below threshold at the diode level (0.72 V), so decisions took 0.2 to 1.3 us. Two equal inverters now drive its gates from rail to rail.
+19. **Calibration at fs ended at code 64 with -147 uV before chopping.** The half unit was one 1.25/8 finger, which carried 0.87 of a unit at tt and 0.90 at fs because of the narrow-width threshold shift, so the shift between the modes was nearly a whole step. A DC sweep of a test current out of fold_p in both modes at fs showed the modes 57.5 nA apart, exactly twice the half unit's current. The half unit is now two 2.5/8 unit fingers in series (0.55 of a unit at tt and fs), and the nominal mismatch bench at fs ends at code 63 with 11.5 uV.

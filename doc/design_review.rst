@@ -90,12 +90,12 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
    * - V1
      - The trim DAC's single- and two-finger groups (bits 0 and 1) carry 40 nA a finger against 30.4 nA for bits 2 to 6, and the half-step device (1.25/8) carries 34 to 37 nA where 15.2 nA was meant. The half-step shift is then 1.12 steps at tt and 1.22 at fs, and at fs the midscale step (63 to 64) is reversed (DNL -1.19), which is where every nominal calibration ends.
      - loses margin on the pre-chop rows; explains the fs calibration at code 64 with 146.8 uV
-     - FIX_V1
-     - COVER_V1
+     - Confirmed in the circuit for the half unit: swept in calibration and amplify mode at fs, the two modes differed by exactly twice the half unit's current (57.5 nA, 0.90 of a unit each), about 167 uV against the intended 93 uV. The half unit is now two unit fingers in series (0.554 of a unit at tt, 0.553 at fs), and fs ends at code 63. In the same circuit the 63 to 64 step stayed positive (about 126 uV at fs, 172 uV at tt), so no missing code was found at midscale, and the groups were left as they are.
+     - Nominal ``mismatch`` bench at fs and sf with its row; ``make skew`` and ``make crossings``.
    * - V2
      - With a true half-step shift the nominal circuit ends within about 85 uV, so the 150 uV nominal row passes a one-code error such as the fs result.
      - leaves the fs calibration uncovered
-     - FIX_V2
+     - The nominal row's bound is 100 uV, half a step and a margin.
      - Nominal ``mismatch`` bench at fs and sf.
    * - V3
      - A StrongARM whose gates take the preamplifier's high-impedance output and its low-impedance diode node sees its own kickback as a difference (worked at tt with a 16/0.5 pair: -68 mV of preamplified signal fell to -1.4 mV within 3 ns and the latch resolved the wrong way).
