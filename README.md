@@ -2,7 +2,7 @@
 
 vinull is a self-calibrating chopper amplifier IP for SKY130 that reads strain-gauge bridges at a non-inverting gain of 100 around a 0.3 V reference. At power-up a 7-bit successive-approximation search sets a trim current at the folding nodes of the input stage, with every chopper held in one phase and both input gates on the reference. Chopping at 100 kHz then removes what remains, and because the trim leaves a small pre-chop offset, the output ripple stays small without a ripple filter.
 
-Every analog block is a hand-written SPICE subcircuit on pfet_01v8, nfet_01v8, res_high_po and cap_mim_m3_1 (`spice/`). The SAR is synthesisable SystemVerilog (`rtl/sar.sv`), simulated inside ngspice through d_cosim and Verilator.
+Every analog block is a hand-written SPICE subcircuit on pfet_01v8, nfet_01v8, res_high_po and cap_mim_m3_1 (`spice/`). The input chopper, pair, folding sinks and folding-node chopper (cell `core`) are drawn in Magic from the kit's device generators (`layout/core.tcl`) and extracted, and every whole-circuit figure below comes from that extracted core. The SAR is synthesisable SystemVerilog (`rtl/sar.sv`), simulated inside ngspice through d_cosim and Verilator.
 
 ```
  bridge 1k   +------------------------------ amplifier ------------------------------+
@@ -14,43 +14,51 @@ Every analog block is a hand-written SPICE subcircuit on pfet_01v8, nfet_01v8, r
         |    +-------------------------------------------------------------------------+   |
  inn = fb <---------------------- feedback: Rf = 99 R1, R1 = 1.01 k (res_high_po) <--------+
  chop 100 kHz --> clock_driver --> CH1 (non-overlapping), CH2 and CH3 (overlapping)
- calclk 10 kHz --> comparator (PMOS StrongARM, SR latch) --> d_cosim sar --> trim[6:0], cal, done
+ calclk 10 kHz --> comparator (preamplifier, PMOS StrongARM, SR latch) --> d_cosim sar --> trim[6:0], cal, done
  bias: constant-gm beta multiplier with start-up, one current line for each consumer
 ```
 
 ## Results
 
-Figures from `signoff run signoff/vinull.toml` on the schematic (no layout is drawn yet), at tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low). Mismatch rows are 20 fixed-seed samples at the typical process, 1.62 V, at -40 and 85 C.
+Figures from `signoff run signoff/vinull.toml` at commit ca0aab6 (the `make test` of that tree), with the core extracted (capacitance only) and the other blocks as schematics. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high), fast (ff, 1.98 V, 85 C, low), and fs and sf (1.8 V, 27 C). Mismatch rows are 20 fixed-seed samples at the typical process, 1.62 V, at -40 and 85 C. The datasheet's full set of curves is later work.
 
-| figure | limit | tt | slow | fast | source |
-|---|---|---|---|---|---|
-| output change for a 1 mV step (mV) | 98 to 102 | 100.01 | 99.99 | 100.01 | schematic, system bench |
-| residual input offset (uV) | at most 25 (stretch 5) | 0.14 | 0.54 | 0.15 | schematic, system bench |
-| output ripple at 100 kHz (mV pp) | stretch, at most 10 | 1.09 | 1.39 | 0.91 | schematic, system bench |
-| trim code after calibration | | 63 | 63 | 63 | schematic, system bench |
-| DC open-loop gain (dB) | at least 80 | 119.6 | 119.2 | 117.1 | schematic, loop bench |
-| phase margin at unity feedback (deg) | at least 55 | 88.4 | 92.5 | 86.6 | schematic, loop bench |
-| unity-gain frequency (MHz) | | 1.81 | 1.33 | 2.55 | schematic, loop bench |
-| input noise at 100 kHz (nV/rtHz) | at most 45 | 25.2 | | | schematic, noise bench (.noise estimate) |
-| supply current (uA) | at most 600 | 268.9 | | | schematic, supply bench |
-| bias start-up, worst of three starts (us) | at most 50 | 1.33 | 1.52 | 1.34 | schematic, startup bench |
-| pre-chop offset after calibration, worst sample (uV) | at most 300 | 178.8 | | | schematic, mismatch bench |
-| residual offset, worst sample (uV) | at most 25 (stretch 5) | 12.6 | | | schematic, mismatch bench |
-| pre-trim offset, sigma over 20 samples (uV) | reported only | 711 (-40 C), 647 (85 C) | | | schematic, mismatch bench |
+| figure | limit | tt | slow | fast | fs | sf |
+|---|---|---|---|---|---|---|
+| output change for a 1 mV step (mV) | 98 to 102 | 100.01 | 99.99 | 100.01 | 100.01 | 100.02 |
+| residual input offset (uV) | at most 25 (stretch 5) | 0.13 | 0.56 | 0.17 | 0.43 | 0.09 |
+| output ripple at 100 kHz (mV pp) | stretch, at most 10 at tt | 2.61 | 2.23 | 3.27 | 1.31 | 3.93 |
+| trim code after calibration | | 63 | 63 | 63 | 63 | 63 |
+| pre-chop offset, nominal circuit (uV) | at most 100 at fs and sf | | | | 11.5 | 62.0 |
+| DC open-loop gain (dB) | at least 80 | 119.6 | 119.3 | 117.1 | 119.9 | 119.3 |
+| phase margin at unity feedback (deg) | at least 55 | 87.9 | 92.1 | 85.9 | 88.1 | 87.8 |
+| unity-gain frequency (MHz) | | 1.82 | 1.33 | 2.56 | 1.83 | 1.81 |
+| balance loop phase margin (deg) | at least 55 | 75.7 | 79.7 | 70.1 | 75.6 | 75.8 |
+| beta multiplier, highest loop gain (dB) | below 0 | -6.78 | -6.81 | -6.62 | -6.79 | -6.77 |
+| comparator, wrong decisions | 0 | 0 | 0 | 0 | 0 | 0 |
+| comparator, hold margin before sampling (us) | at least 40 | 49.97 | 49.94 | 49.98 | 49.98 | 49.96 |
+| Miller plate, lowest level in calibration (V) | at least 0 | 0.60 | 0.64 | 0.57 | 0.63 | 0.57 |
+| Miller plate, distance below vdd (V) | at least 0 | 0.55 | 0.40 | 0.64 | 0.54 | 0.55 |
+| bias start-up, worst of three starts (us) | at most 50 | 1.33 | 1.52 | 1.34 | 1.47 | 1.23 |
+| input noise at 100 kHz (nV/rtHz) | at most 45 | 25.2 | | | | |
+| supply current (uA) | at most 600 | 271.3 | | | | |
 
-The stretch residual row (5 uV) is missed in 4 of the 40 mismatch runs. The real-number model, the SAR's testbench, reset test and flow, and the drawn core are not built yet; `signoff/pending` lists them.
+Over the 40 mismatch runs the worst pre-chop offset is 118.9 uV (limit 300), the worst residual offset 12.3 uV (limit 25), and the Miller plate stays between 0.17 V and vdd - 0.30 V. The codes spread from 51 to 67, and the pre-trim offset has a sigma of 534 uV at -40 C and 490 uV at 85 C (reported only). The stretch residual row (5 uV) is missed in 15 of the 40 runs. The noise figure is a `.noise` estimate of the chopped floor with static choppers.
+
+`signoff run signoff/core.toml` passes DRC and LVS for the core, whose area is 9352.6 um2 with 1092 fF of wiring capacitance, and its DC gain on the extracted core is 119.6, 119.3 and 117.1 dB at tt, slow and fast. The real-number model, the SAR's testbench, reset test and flow, and the datasheet are not built yet, and `signoff/pending` lists them.
+
+![core layout](doc/core_layout.png)
 
 ## Blocks
 
 | cell | file | contents |
 |---|---|---|
-| core | spice/core.sp | CH1 of dummy-compensated transmission gates, calibration switches, PMOS pair (W/L 1000 a side), tail, NMOS folding sinks, CH2 |
-| load | spice/load.sp | NMOS and PMOS cascodes with their bias, PMOS load pair, CH3, balance amplifier with a replica of the output NMOS |
-| trim_dac | spice/trim_dac.sp | 127 PMOS unit currents in binary groups, steering pairs, bit inverters, half-step source |
-| output_stage | spice/output_stage.sp | NMOS common source at 150 uA, PMOS source, Cc, Rz, Miller switch with a held plate |
+| core | spice/core.sp, layout/core.tcl | CH1 of dummy-compensated transmission gates, calibration switches, PMOS pair (W/L 1000 a side, common centroid), tail, NMOS folding sinks, CH2 |
+| load | spice/load.sp | NMOS and PMOS cascodes with their bias, PMOS load pair, CH3, balance amplifier with a replica of the output NMOS; its output (balance) and the load gates (load_gate) are two ports that the amplifier straps |
+| trim_dac | spice/trim_dac.sp | 127 PMOS unit currents in binary groups, steering pairs, bit inverters, half-step source of two unit fingers in series |
+| output_stage | spice/output_stage.sp | NMOS common source at 150 uA, PMOS source, Cc, Rz, Miller switch, plate hold that sources and sinks |
 | feedback | spice/feedback.sp | 100 equal res_high_po units: R1 and Rf = 99 R1 |
-| comparator | spice/comparator.sp | PMOS-input StrongARM latch, NAND SR latch, Schmitt clock buffer |
-| bias | spice/bias.sp | constant-gm beta multiplier, start-up, output mirrors |
+| comparator | spice/comparator.sp | static preamplifier and gain stage, PMOS-input StrongARM on full-swing gates, NAND SR latch, Schmitt clock buffer |
+| bias | spice/bias.sp | constant-gm beta multiplier, start-up, output mirrors; the mirror drains (ndrive) and the NMOS gates (ngate) are two ports that the amplifier straps |
 | clock_driver | spice/clock_driver.sp | chop buffer, calibration gating, non-overlapping and overlapping phases |
 | sar_buffer | spice/sar_buffer.sp | CMOS inverters that the d_cosim bridges drive |
 | amplifier, vinull | spice/amplifier.sp, spice/vinull.sp | parents; vinull straps the divider tap to inn and holds the SAR |
@@ -73,8 +81,10 @@ Calibration starts at the first calclk rising edge after rst_n rises and takes 8
 
 ## Use
 
-`make` builds the SAR's co-simulation library from source and runs the system bench at the typical corner, printing its figures. `make test` runs the tests: `signoff run` on each configuration in `signoff/`, then the unit tests of the start-up measurement (`benches/settle.py`) with pytest. `make margins` is a design run (outside CI) that prints headroom, the load's level difference and the unchopped offset at tt, slow and fast.
+`make` builds the SAR's co-simulation library from source and runs the system bench at the typical corner, printing its figures. `make layout` draws the core into `build/layout/core.gds`, and `make picture` redraws `doc/core_layout.png` from it with KLayout's Python module. `make test` runs the tests: `signoff run` on each configuration in `signoff/` (vinull.toml for every row of the whole circuit, core.toml for the drawn core), then the unit tests of the start-up measurement (`benches/settle.py`) with pytest.
 
-The project needs these tools of the machine image: ngspice 45 with d_cosim, Verilator, and `signoff`, the sign-off command, which judges every figure against the specification's rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `.ci/run` installs the Debian packages it uses (make, patch) and pytest, and runs `make test`.
+Three design runs stay outside CI and use `signoff/design/runs.toml`, which adds the crossing corners and the margins bench. `make margins` prints headroom, the load's level difference and the unchopped offset at tt, slow and fast. `make crossings` runs the system, loop, balance, bias_loop, startup, comparator and nominal mismatch benches at every crossing of the supply, temperature, process and passive ranges. `make skew` calibrates a copy of the circuit with 0.4 mV in series with one pair gate, of each sign, at tt, fast and every crossing.
+
+The project needs these tools of the machine image: ngspice 45 with d_cosim, Verilator, Magic with the kit's set-up, KLayout's Python module (for the picture only), and `signoff`, the sign-off command, which judges every figure against the specification's rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `.ci/run` installs the Debian packages it uses (make, patch) and pytest, and runs `make test`.
 
 The design and its failures are in `doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
