@@ -245,7 +245,7 @@ The startup bench starts three copies of the bias block: after a 10 us supply ra
 CPU time
 --------
 
-One run of each long bench, single thread, at tt: system 108 s, mismatch about 45 s a sample, supply 26 s. ``make test`` (``signoff run`` of the whole configuration with 40 mismatch samples, then the unit tests) took 4 min 36 s on 8 cores (34.7 CPU minutes), and ``.ci/run`` in a fresh clone took between 4 min 39 s and 7 min 1 s.
+One run of each long bench, single thread, at tt: system 108 s, mismatch about 45 s a sample, supply 26 s (schematic, commit e14f732). ``make test`` at commit ca0aab6, with five corners, the extracted core and 40 mismatch samples, took 3 min 37 s on 8 cores (25.2 CPU minutes), of which the spec check of signoff/vinull.toml took 203 s and the whole of signoff/core.toml under 30 s.
 
 Windows
 -------
