@@ -49,6 +49,7 @@ crossings: rtl layout $(DESIGN)
 
 # calibration from either side: 0.4 mV (about 2.5 trim steps) in series with one pair gate
 skew: rtl $(DESIGN)
+	status=0; \
 	for side in plus minus; do \
 	  copy=build/skew/$$side; rm -rf $$copy; mkdir -p $$copy/build; \
 	  tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $$copy; \
@@ -58,8 +59,9 @@ skew: rtl $(DESIGN)
 	    -e "s/^.ends core/vskew gate_skew gate_p $$skew\n.ends core/" $$copy/spice/core.sp; \
 	  grep -q '^vskew' $$copy/spice/core.sp || exit 1; \
 	  cp $(DESIGN) $$copy/build/; \
-	  (cd $$copy && signoff sim $(DESIGN) mismatch --schematic --corner $(SKEW_CORNERS) --samples 0 -j 8 --out build/run) || exit 1; \
-	done
+	  (cd $$copy && signoff sim $(DESIGN) mismatch --schematic --corner $(SKEW_CORNERS) --samples 0 -j 8 --out build/run) || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	$(MAKE) -C rtl clean

@@ -46,9 +46,9 @@ xdut out ref calclk cal dec vdd 0 comparator
 xloadp dec_n dec vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xloadn dec_n dec 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
-* a latch node holds a few fC, under the default chgtol of 10 fC, so the step
-* control ignored it and a held latch could flip at a calclk edge
-.option method=gear chgtol=1e-16
+* gear, with the truncation error taken at face value: with the default trtol
+* of 7 a held latch could flip at a clock edge
+.option method=gear trtol=1
 
 .control
 save v(out) v(ref) v(calclk) v(dec)
