@@ -252,6 +252,150 @@ Windows
 
 Each offset window was moved 20 us earlier in a copy of the system and mismatch benches at commit e14f732 (schematic, tt, system at 1.8 V and 27 C, mismatch at 1.62 V and -40 C, samples 1 and 2). Earlier is the stricter direction here, because 20 us later would cross the step or the start of chopping. No figure moved by more than 0.03 uV: the residual offset of the system bench read 0.132 and 0.124 uV, the mismatch bench's pre-chop offsets 34.692 and 34.690 uV, and its residual offsets 6.02 and 6.05 uV.
 
+Calibration from either side
+----------------------------
+
+At nominal every corner ends at code 63 (one drop, then six keeps), so ``make skew`` calibrates a copy of the circuit with 0.4 mV (about 2.5 steps) in series with one pair gate, of each sign, in the nominal mismatch bench (schematic core). The plus side makes a keep and then five drops before its last keep, and the minus side a drop followed by keeps. At commit c7c5b2b:
+
+.. list-table::
+   :header-rows: 1
+
+   * - skew (mV)
+     - corner
+     - code
+     - pre-trim at code 64 (uV)
+     - pre-chop (uV)
+     - plate lowest (V)
+     - plate below vdd (V)
+   * - +0.4
+     - tt
+     - 65
+     - 264.4
+     - 86.1
+     - 0.24
+     - 0.80
+   * - +0.4
+     - fast
+     - 65
+     - 257.1
+     - 59.8
+     - 0.14
+     - 1.00
+   * - +0.4
+     - slow
+     - 65
+     - 281.9
+     - 135.8
+     - 0.35
+     - 0.47
+   * - +0.4
+     - ff, 1.62 V, 85 C
+     - 65
+     - 257.3
+     - 60.2
+     - 0.17
+     - 0.65
+   * - +0.4
+     - ss, 1.62 V, 85 C
+     - 65
+     - 249.5
+     - 59.9
+     - 0.19
+     - 0.58
+   * - +0.4
+     - sf
+     - 65
+     - 243.2
+     - 71.3
+     - 0.21
+     - 0.86
+   * - +0.4
+     - fs
+     - 65
+     - 285.5
+     - 100.5
+     - 0.27
+     - 0.75
+   * - +0.4
+     - ss, passives low, 1.62 V, -40 C
+     - 66
+     - 283.5
+     - 9.6
+     - 0.35
+     - 0.46
+   * - +0.4
+     - ff, passives high, 1.98 V, 85 C
+     - 65
+     - 259.2
+     - 66.0
+     - 0.14
+     - 1.03
+   * - -0.4
+     - tt
+     - 61
+     - -535.5
+     - 6.8
+     - 0.58
+     - 0.55
+   * - -0.4
+     - fast
+     - 61
+     - -542.8
+     - 27.2
+     - 0.55
+     - 0.64
+   * - -0.4
+     - slow
+     - 60
+     - -518.0
+     - 77.1
+     - 0.60
+     - 0.40
+   * - -0.4
+     - ff, 1.62 V, 85 C
+     - 61
+     - -542.5
+     - 25.3
+     - 0.54
+     - 0.35
+   * - -0.4
+     - ss, 1.62 V, 85 C
+     - 61
+     - -550.4
+     - 25.8
+     - 0.57
+     - 0.28
+   * - -0.4
+     - sf
+     - 61
+     - -556.7
+     - 14.2
+     - 0.55
+     - 0.55
+   * - -0.4
+     - fs
+     - 61
+     - -514.5
+     - 27.7
+     - 0.61
+     - 0.54
+   * - -0.4
+     - ss, passives low, 1.62 V, -40 C
+     - 60
+     - -516.4
+     - 75.2
+     - 0.62
+     - 0.36
+   * - -0.4
+     - ff, passives high, 1.98 V, 85 C
+     - 61
+     - -540.7
+     - 17.2
+     - 0.53
+     - 0.75
+
+Every run converged within 300 uV, and the plate stayed inside the rails. The slow corner with the plus skew ended at code 65 with 135.8 uV where code 66 would have left about 10 uV. A copy of the bench that prints out before each evaluation showed why. After five trials with out at the low rail, the trial of code 66 carried about 70 uV of net input, and out had only reached 0.06 V when the comparator evaluated 50 us later, so the bit was dropped. The comparator read the sign correctly (failure 20).
+
 Skewed pair
 -----------
 
@@ -279,3 +423,4 @@ Failures and fixes
 17. **Held latches flipped at calclk edges.** With the preamplifier's single-ended output on the StrongARM, a fully resolved StrongARM flipped in one time step in the system bench at fs while calclk rose through 0.62 V, and under gear integration a held NAND SR latch flipped in the comparator bench at fast while its inputs were idle. Those latch nodes hold less charge than the default chgtol, so the step control did not watch them. The calibration benches now set gear integration and a chgtol of 0.1 fC, and the comparator no longer leaves a decision on a weak latch (failure 18).
 18. **StrongARM gates on unequal impedances.** A StrongARM fed from the preamplifier's high-impedance output and its diode node turned its own kickback into a difference that reached the size of a 0.5 mV input, and at slow its pair sat below threshold at the diode level (0.72 V), so decisions took 0.2 to 1.3 us. Two equal inverters now drive its gates from rail to rail.
 19. **Calibration at fs ended at code 64 with -147 uV before chopping.** The half unit was one 1.25/8 finger, which carried 0.87 of a unit at tt and 0.90 at fs because of the narrow-width threshold shift, so the shift between the modes was nearly a whole step. A DC sweep of a test current out of fold_p in both modes at fs showed the modes 57.5 nA apart, exactly twice the half unit's current. The half unit is now two 2.5/8 unit fingers in series (0.55 of a unit at tt and fs), and the nominal mismatch bench at fs ends at code 63 with 11.5 uV.
+20. **Slow trial after a run of drops (open).** In calibration the Miller branch is open, so stage 1 drives out1 as a bare high-impedance node. With out at the low rail for several trials, out1 sits near the top of its range, and a trial worth half a step (about 35 nA of net current at slow) takes longer than the 50 us before evaluation to bring out back through ref, so the search can end one code low (``make skew``, slow, +0.4 mV). The pre-chop rows are still met, because one code is under 0.2 mV. The fix planned is to reset out1 to the hold level at the start of each trial, which needs a trial pulse from calclk in the output stage. It is listed in ``signoff/pending``.
