@@ -46,10 +46,6 @@ xdut out ref calclk cal dec vdd 0 comparator
 xloadp dec_n dec vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xloadn dec_n dec 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
-* gear, with the truncation error taken at face value: with the default trtol
-* of 7 a held latch could flip at a clock edge
-.option method=gear trtol=1
-
 .control
 save v(out) v(ref) v(calclk) v(dec)
 tran 10n 1710u 0 500n

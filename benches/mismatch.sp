@@ -18,10 +18,6 @@ rrst rst_source rst_n 1k
 xdut vdd 0 inp ref out chop calclk rst_n trim0 trim1 trim2 trim3 trim4 trim5 trim6 done vinull
 cload out 0 10p
 
-* gear, with the truncation error taken at face value: with the default trtol
-* of 7 a held latch could flip at a clock edge
-.option method=gear trtol=1
-
 .control
 save v(out) v(ref) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(vdd) v(xdut.xamp.xstage.plate)
 tran 20n 1400u 0 1u

@@ -216,7 +216,7 @@ Each loop crosses 0 dB exactly once at every corner, and the beta multiplier's h
 Comparator
 ----------
 
-The comparator reads the sign of out - ref while the amplifier runs open loop in calibration. A static PMOS preamplifier (20/1 pair, NMOS mirror, 2.5 uA at tt from a 0.42/4 tail that cal switches on) and a gain stage built from copies of its mirror drive two equal inverters, whose complementary full-swing outputs are the gates of a PMOS-input StrongARM. The StrongARM evaluates while calclk is low and cal is high. Its outputs reach a NAND SR latch through gates that are open only during a window of about 1 us at tt (1 to 5 us over the corners) at the start of evaluation, set by a starved PMOS charging 1 pF. The SR latch holds the decision from then until the SAR samples it at the next calclk rising edge, whatever reaches the StrongARM later in the phase. The gates on out never switch, so nothing kicks out, which sits on 10 pF behind 35 to 57 kohm in calibration. The StrongARM's own kick lands on two equal low impedances, so it is common mode, and its pair is either fully on or off at every corner.
+The comparator reads the sign of out - ref while the amplifier runs open loop in calibration. A static PMOS preamplifier (20/1 pair, NMOS mirror, 2.5 uA at tt from a 0.42/4 tail that cal switches on) and a gain stage built from copies of its mirror drive two equal inverters, whose complementary full-swing outputs are the gates of a PMOS-input StrongARM. The StrongARM evaluates while calclk is low and cal is high. Its outputs reach a NAND SR latch through gates that are open only during a window at the start of evaluation (0.6 us at tt and sf, 5 us at slow, in the comparator bench), set by a starved PMOS charging 1 pF. The SR latch holds the decision from then until the SAR samples it at the next calclk rising edge, whatever reaches the StrongARM later in the phase. The gates on out never switch, so nothing kicks out, which sits on 10 pF behind 35 to 57 kohm in calibration. The StrongARM's own kick lands on two equal low impedances, so it is common mode, and its pair is either fully on or off at every corner.
 
 The ``comparator`` bench drives out through 56 kohm (the open-loop output resistance of the second stage, 35 kohm at 0.3 V and 51 to 57 kohm at 1 V) with 10 pF and the divider, from source levels computed so that out lands at each intended level, and loads dec with one small inverter. Every ordered pair of out - ref at +0.5 mV, -0.5 mV, out at 3 mV and out at vdd - 3 mV follows once. ``signoff sim signoff/vinull.toml comparator --corner tt,slow,fast,fs,sf`` at commit c7c5b2b gave no wrong decision at any corner and hold margins from 49.935 us (slow) to 50.013 us (fast), so dec settles within about 65 ns of the evaluation's start and holds for the rest of the phase.
 

@@ -50,8 +50,7 @@ xpa drain_above below tail vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.5
 xpb drain_below above_level tail vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * drain caps
-* about 100 ff on each drain stretches the integration to tens of ns, over
-* several of the transient's time steps
+* about 100 ff on each drain sets the integration to tens of ns
 xia drain_above vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xib drain_below vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
@@ -67,43 +66,30 @@ xcdb drain_below reset vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 a
 xcla latch_above reset vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclb latch_below reset vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* decision window
-* the latch output gates listen only for the first microseconds of evaluation,
-* long after the strongarm has resolved, so nothing that reaches the strongarm
-* later in the phase, up to the calclk rising edge, moves the held decision
-xwdp late reset_request vdd vdd sky130_fd_pr__pfet_01v8 l=8 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved, about 1 ua
-xwdn late reset_request vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwdc late vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pf, 1 to 5 us over the corners
-xwlp late_n late vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwln late_n late vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwnp1 window_n evaluate vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwnp2 window_n late_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwnn1 window_n evaluate window_mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwnn2 window_mid late_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwip window window_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwin window window_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * latch output gates
-* a weak nmos raises the trip point above the common-mode rise that both latch
-* outputs share before they separate
+* evaluate falls one gate ahead of reset, so the gates close before reset pulls
+* the winning output down. a weak nmos raises the trip point above the
+* common-mode rise that both latch outputs share before they separate.
 xwap1 won_above_n latch_above vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwap2 won_above_n window vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwap2 won_above_n evaluate vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xwan1 won_above_n latch_above won_above_mid vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, high trip point
-xwan2 won_above_mid window vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwan2 won_above_mid evaluate vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xwbp1 won_below_n latch_below vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwbp2 won_below_n window vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwbp2 won_below_n evaluate vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xwbn1 won_below_n latch_below won_below_mid vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, high trip point
-xwbn2 won_below_mid window vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwbn2 won_below_mid evaluate vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * nand sr latch, holds through reset
+* set inputs at the bottom of each stack: on top, a rising set input joined the
+* held-high output to a discharged stack node, and the shared charge flipped the latch
 xhap1 decision won_above_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhap2 decision decision_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xhan1 decision won_above_n decision_mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xhan2 decision_mid decision_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhan1 decision decision_n decision_mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhan2 decision_mid won_above_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhbp1 decision_n won_below_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhbp2 decision_n decision vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xhbn1 decision_n won_below_n decision_n_mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xhbn2 decision_n_mid decision vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhbn1 decision_n decision decision_n_mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhbn2 decision_n_mid won_below_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * decision output
 xdp dec decision_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
