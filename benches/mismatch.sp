@@ -18,9 +18,15 @@ rrst rst_source rst_n 1k
 xdut vdd 0 inp ref out chop calclk rst_n trim0 trim1 trim2 trim3 trim4 trim5 trim6 done vinull
 cload out 0 10p
 
+* the switching charge of a small gate is a few fC, under the default chgtol of
+* 10 fC, and the tran line below caps the step at 100 ns. with the defaults and
+* 0.5 to 1 us steps the step control strode through logic transitions and left
+* the comparator's latches to settle in either state.
+.option chgtol=1e-16
+
 .control
 save v(out) v(ref) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(vdd) v(xdut.xamp.xstage.plate)
-tran 20n 1400u 0 1u
+tran 20n 1400u 0 100n
 
 * reset at code 64, calibration 200 to 1000 us, static to 1200 us, chopped to 1400 us
 meas tran out_pretrim avg v(out) from=150u to=190u

@@ -20,9 +20,15 @@ rrst rst_source rst_n 1k
 xdut vdd 0 inp ref out chop calclk rst_n trim0 trim1 trim2 trim3 trim4 trim5 trim6 done vinull
 cload out 0 10p
 
+* the switching charge of a small gate is a few fC, under the default chgtol of
+* 10 fC, and the tran line below caps the step at 100 ns. with the defaults and
+* 0.5 to 1 us steps the step control strode through logic transitions and left
+* the comparator's latches to settle in either state.
+.option chgtol=1e-16
+
 .control
 save v(out) v(ref) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(done) v(vdd) v(xdut.xamp.xstage.plate)
-tran 20n 1420u 0 1u
+tran 20n 1420u 0 100n
 
 * calibration ends at 1000 us, the step comes at 1300 us
 meas tran out_rest avg v(out) from=1260u to=1300u
