@@ -46,11 +46,10 @@ xdut out ref calclk cal dec vdd 0 comparator
 xloadp dec_n dec vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xloadn dec_n dec 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
-* the switching charge of a small gate is a few fC, under the default chgtol of
-* 10 fC, and the tran line below caps the step at 100 ns. with the defaults and
-* 0.5 to 1 us steps the step control strode through logic transitions and left
-* the comparator's latches to settle in either state.
-.option chgtol=1e-16
+* tight newton and charge tolerances and 100 ns steps (tran line below), so a
+* logic transition is resolved step by step. with the defaults and 0.5 to 1 us
+* steps held latches of the comparator settled in either state at calclk edges.
+.option reltol=1e-4 chgtol=1e-16
 
 .control
 save v(out) v(ref) v(calclk) v(dec)

@@ -18,11 +18,10 @@ rrst rst_source rst_n 1k
 xdut vdd 0 inp ref out chop calclk rst_n trim0 trim1 trim2 trim3 trim4 trim5 trim6 done vinull
 cload out 0 10p
 
-* the switching charge of a small gate is a few fC, under the default chgtol of
-* 10 fC, and the tran line below caps the step at 100 ns. with the defaults and
-* 0.5 to 1 us steps the step control strode through logic transitions and left
-* the comparator's latches to settle in either state.
-.option chgtol=1e-16
+* tight newton and charge tolerances and 100 ns steps (tran line below), so a
+* logic transition is resolved step by step. with the defaults and 0.5 to 1 us
+* steps held latches of the comparator settled in either state at calclk edges.
+.option reltol=1e-4 chgtol=1e-16
 
 .control
 save v(out) v(ref) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(vdd) v(xdut.xamp.xstage.plate)
