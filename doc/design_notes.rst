@@ -218,9 +218,9 @@ Comparator
 
 The comparator reads the sign of out - ref while the amplifier runs open loop in calibration. A static PMOS preamplifier (20/1 pair, NMOS mirror, 2.5 uA at tt from a 0.42/4 tail that cal switches on) and a gain stage built from copies of its mirror drive two equal inverters, whose complementary full-swing outputs are the gates of a PMOS-input StrongARM. The StrongARM evaluates while calclk is low and cal is high, and a NAND SR latch, whose inputs are gated by the evaluate phase, holds the decision through reset until the SAR samples it at the next calclk rising edge. The gates on out never switch, so nothing kicks out, which sits on 10 pF behind 35 to 57 kohm in calibration. The StrongARM's own kick lands on two equal low impedances, so it is common mode, and its pair is either fully on or off at every corner. In each NAND of the SR latch the set input drives the bottom device of the stack, so a rising set input never joins the held output to a discharged stack node (failure 17).
 
-The ``comparator`` bench drives out through 56 kohm (the open-loop output resistance of the second stage, 35 kohm at 0.3 V and 51 to 57 kohm at 1 V) with 10 pF and the divider, from source levels computed so that out lands at each intended level, and loads dec with one small inverter. Every ordered pair of out - ref at +0.5 mV, -0.5 mV, out at 3 mV and out at vdd - 3 mV follows once. At the five corners of the CI configuration and the four crossings of ``signoff/design/runs.toml`` (scratch configuration at commit 8b0c393) it gave no wrong decision, and hold margins from 49.935 us (slow) to 49.981 us (ff, passives high), so dec settles within about 70 ns of the evaluation's start and holds for the rest of the phase.
+The ``comparator`` bench drives out through 56 kohm (the open-loop output resistance of the second stage, 35 kohm at 0.3 V and 51 to 57 kohm at 1 V) with 10 pF and the divider, from source levels computed so that out lands at each intended level, and loads dec with one small inverter. Every ordered pair of out - ref at +0.5 mV, -0.5 mV, out at 3 mV and out at vdd - 3 mV follows once. At the five corners of ``make test`` and the crossings of ``make crossings`` at commit cff8d77 it gave no wrong decision, and hold margins from 49.93 us (slow) to 49.98 us (fast), so dec settles within about 70 ns of the evaluation's start and holds for the rest of the phase.
 
-The calibration benches (system, mismatch and comparator) set chgtol to 0.1 fC and cap the time step at 100 ns. A small gate switches a few fC, under the default chgtol of 10 fC, so with the defaults and 0.5 to 1 us steps the step control took a whole logic transition, such as the StrongARM's reset and the closing of the SR latch's inputs, in one step of 20 ns or more, and the latches could end it in either state (failure 17). With these settings the system bench at tt ran for 57 s inside ``make test`` at commit 8b0c393 (39 s with the defaults in an earlier scratch run on a less loaded machine), and the whole ``make test`` took 3 min 2 s on 8 cores.
+The calibration benches (system, mismatch and comparator) set reltol to 1e-4 and chgtol to 0.1 fC and cap the time step at 100 ns, so the transient resolves each logic transition step by step (failure 17). With these settings a system run takes about 100 s against about 60 s with the defaults (four runs side by side on the loaded machine, at commit cff8d77).
 
 Miller plate
 ------------
@@ -245,12 +245,159 @@ The startup bench starts three copies of the bias block: after a 10 us supply ra
 CPU time
 --------
 
-One run of each long bench, single thread, at tt: system 108 s, mismatch about 45 s a sample, supply 26 s (schematic, commit e14f732). ``make test`` at commit 8b0c393, with five corners, the extracted core and 40 mismatch samples, took 3 min 2 s on 8 cores (21.0 CPU minutes), of which the spec check of signoff/vinull.toml took 171 s and the whole of signoff/core.toml under 30 s.
+One run of each long bench, single thread, at tt: system 108 s, mismatch about 45 s a sample, supply 26 s (schematic, commit e14f732). ``make test`` at commit cff8d77, with five corners, the extracted core and 40 mismatch samples, took 5 min 0 s on 8 cores (35.7 CPU minutes), of which the spec check of signoff/vinull.toml took 288 s and the whole of signoff/core.toml under 30 s.
 
 Windows
 -------
 
 Each offset window was moved 20 us earlier in a copy of the system and mismatch benches at commit e14f732 (schematic, tt, system at 1.8 V and 27 C, mismatch at 1.62 V and -40 C, samples 1 and 2). Earlier is the stricter direction here, because 20 us later would cross the step or the start of chopping. No figure moved by more than 0.03 uV: the residual offset of the system bench read 0.132 and 0.124 uV, the mismatch bench's pre-chop offsets 34.692 and 34.690 uV, and its residual offsets 6.02 and 6.05 uV.
+
+Crossings
+---------
+
+``make crossings`` runs the system, loop, balance, bias_loop, startup, comparator and nominal mismatch benches (extracted core) at each crossing of the specification's ranges, from ``signoff/design/runs.toml``. At commit cff8d77 every row held at every crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - ff, 1.62 V, 85 C
+     - ss, 1.62 V, 85 C
+     - sf
+     - fs
+     - ss, passives low, 1.62 V, -40 C
+     - ff, passives high, 1.98 V, 85 C
+   * - step (mV)
+     - 99.99
+     - 100.00
+     - 100.01
+     - 100.01
+     - 100.01
+     - 100.01
+     - 100.00
+   * - residual offset (uV)
+     - 0.54
+     - 0.22
+     - 0.43
+     - 0.20
+     - 0.43
+     - 0.64
+     - 0.18
+   * - ripple (mV pp)
+     - 2.23
+     - 2.51
+     - 3.31
+     - 3.92
+     - 1.30
+     - 3.55
+     - 2.08
+   * - system code
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+   * - nominal mismatch code
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+     - 63
+   * - nominal pre-chop (uV)
+     - 36.4
+     - 33.3
+     - 44.6
+     - 62.0
+     - 11.5
+     - 36.7
+     - 33.0
+   * - plate lowest (V)
+     - 0.64
+     - 0.56
+     - 0.60
+     - 0.57
+     - 0.63
+     - 0.66
+     - 0.55
+   * - plate below vdd (V)
+     - 0.40
+     - 0.35
+     - 0.28
+     - 0.55
+     - 0.54
+     - 0.36
+     - 0.75
+   * - DC gain (dB)
+     - 119.3
+     - 117.0
+     - 117.8
+     - 119.3
+     - 119.9
+     - 119.3
+     - 117.5
+   * - phase margin (deg)
+     - 92.1
+     - 88.3
+     - 89.1
+     - 87.8
+     - 88.1
+     - 91.7
+     - 89.4
+   * - crossover (MHz)
+     - 1.33
+     - 1.85
+     - 1.89
+     - 1.81
+     - 1.83
+     - 2.35
+     - 1.51
+   * - balance margin (deg)
+     - 79.7
+     - 76.0
+     - 75.8
+     - 75.8
+     - 75.6
+     - 72.7
+     - 79.0
+   * - beta multiplier gain (dB)
+     - -6.81
+     - -6.70
+     - -6.65
+     - -6.77
+     - -6.79
+     - -6.49
+     - -6.91
+   * - start-up (us)
+     - 1.52
+     - 1.54
+     - 1.75
+     - 1.23
+     - 1.47
+     - 0.96
+     - 1.68
+   * - wrong decisions
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - hold margin (us)
+     - 49.93
+     - 49.97
+     - 49.95
+     - 49.96
+     - 49.97
+     - 49.94
+     - 49.97
+
+Earlier comparators missed here. The nominal circuit at ff, 1.62 V, 85 C ended calibration at codes from 31 to 62, and at ff with passives high the comparator bench gave one wrong decision, until the calibration benches resolved logic transitions (failure 17).
 
 Calibration from either side
 ----------------------------
@@ -420,7 +567,7 @@ Failures and fixes
 14. **Balance loop margin of 50.8 deg at fast.** The capacitor from the reference branch to the common gate split the poles, but its right-half-plane zero (load gm over 1 pF) sat near the 7 MHz crossover. A 10 kohm res_high_po in series moves the zero into the left half plane, and the margin is 69.9 deg at fast. It raised the ripple at tt from 1.087 to 1.162 mV pp (schematic, system bench).
 15. **Miller plate below ground in calibration.** The hold sourced only 2 uA, so when out fell from the rail, Cc pulled the plate to -0.50 V and the open switch conducted. The NMOS follower now sources current, and the hold switches are 10 um wide. The hold costs 2 uA more.
 16. **Wrong decisions with out near ground.** The first StrongARM took out and ref on its pair directly, behind a starved 1/1 tail. With out near ground both input devices ran in deep triode, the pair passed almost none of the input difference, and at fs calibration ended at code 80 with 2.9 mV of pre-chop offset. The static preamplifier and gain stage now take out and ref, and the StrongARM sees full-swing levels.
-17. **Held decisions flipped at clock edges.** In the system bench at fs a resolved decision flipped as calclk rose, one of 40 mismatch samples ended at code 31 with 6.4 mV, the nominal mismatch bench at ff, 1.62 V, 85 C ended at code 53, and in the comparator bench single decisions flipped at one corner or another as the integration settings changed. Each flip came where a logic transition (the StrongARM's reset at the calclk edge, or a set input of the NAND SR latch rising) fell inside one long time step. A rising set input drove the top device of its NAND stack, which can join the held output to the discharged middle node, so the set inputs now drive the bottom devices, and that removed the flip in the 40-sample run. Flips at other corners remained until the calibration benches set chgtol to 0.1 fC, under the few fC that a small gate switches, and capped the step at 100 ns. Gear integration, a tighter trtol, a decision window and a capacitor hold after the SR latch were tried on the way and dropped. They moved the flips, and the capacitor hold jumped to -0.5 V when its switch opened inside one 0.4 us step.
+17. **Held decisions flipped at clock edges.** In the system bench at fs a resolved decision flipped as calclk rose, one of 40 mismatch samples ended at code 31 with 6.4 mV, and in the crossings the nominal circuit at ff, 1.62 V, 85 C ended at codes from 31 to 62 as the comparator and settings changed. In the comparator bench single decisions flipped at one corner or another as the integration settings changed. Each flip came inside one long time step across a logic transition, typically while the calclk Schmitt trigger switched (calclk near 0.87 V at ff, 1.62 V, 85 C, before the StrongARM's reset began at 1.05 V), and a resolved StrongARM or a held SR latch ended the step in its other state with nothing driving it. A rising set input drove the top device of its NAND stack, which can join the held output to the discharged middle node, so the set inputs now drive the bottom devices, which removed the flip in the 40-sample run. The other flips remained until the calibration benches set reltol to 1e-4 and chgtol to 0.1 fC (a small gate switches a few fC, under the default 10 fC) and capped the step at 100 ns. Gear integration, a tighter trtol, a decision window, a capacitor hold after the SR latch and bleeders on the StrongARM's drains were tried on the way and dropped, because each only moved the flips to other corners.
 18. **StrongARM gates on unequal impedances.** A StrongARM fed from the preamplifier's high-impedance output and its diode node turned its own kickback into a difference that reached the size of a 0.5 mV input, and at slow its pair sat below threshold at the diode level (0.72 V), so decisions took 0.2 to 1.3 us. Two equal inverters now drive its gates from rail to rail.
 19. **Calibration at fs ended at code 64 with -147 uV before chopping.** The half unit was one 1.25/8 finger, which carried 0.87 of a unit at tt and 0.90 at fs because of the narrow-width threshold shift, so the shift between the modes was nearly a whole step. A DC sweep of a test current out of fold_p in both modes at fs showed the modes 57.5 nA apart, exactly twice the half unit's current. The half unit is now two 2.5/8 unit fingers in series (0.55 of a unit at tt and fs), and the nominal mismatch bench at fs ends at code 63 with 11.5 uV.
 20. **Slow trial after a run of drops (open).** In calibration the Miller branch is open, so stage 1 drives out1 as a bare high-impedance node. With out at the low rail for several trials, out1 sits near the top of its range, and a trial worth half a step (about 35 nA of net current at slow) takes longer than the 50 us before evaluation to bring out back through ref, so the search can end one code low (``make skew``, slow, +0.4 mV). The pre-chop rows are still met, because one code is under 0.2 mV. The fix planned is to reset out1 to the hold level at the start of each trial, which needs a trial pulse from calclk in the output stage. It is listed in ``signoff/pending``.

@@ -85,7 +85,7 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
    * - R12
      - The comparator decided wrongly with out near ground. Its starved StrongARM tail left both input devices in deep triode, and at fs calibration ended at code 80 with 2.9 mV of pre-chop offset. A held decision also flipped on a calclk rising edge.
      - blocks the pre-chop rows at fs
-     - A static preamplifier and gain stage (gates on out never switch, so nothing kicks out) drive the PMOS StrongARM's gates at full swing from two inverters, and the NAND SR latch, whose set inputs drive the bottom devices of its stacks, holds the decision. The flips of held decisions at calclk edges came where the transient took a logic transition in one long step, so the calibration benches set chgtol to 0.1 fC and cap the step at 100 ns.
+     - A static preamplifier and gain stage (gates on out never switch, so nothing kicks out) drive the PMOS StrongARM's gates at full swing from two inverters, and the NAND SR latch, whose set inputs drive the bottom devices of its stacks, holds the decision. The flips of held decisions at calclk edges came where the transient took a logic transition in one long step, so the calibration benches set reltol to 1e-4 and chgtol to 0.1 fC and cap the step at 100 ns.
      - ``comparator`` bench (0.5 mV and rail overdrive of both signs in both orders, wrong decisions and hold margin) at every corner with rows; nominal ``mismatch`` bench at fs and sf with a row; fs and sf are corners of the CI configuration.
    * - V1
      - The trim DAC's single- and two-finger groups (bits 0 and 1) carry 40 nA a finger against 30.4 nA for bits 2 to 6, and the half-step device (1.25/8) carries 34 to 37 nA where 15.2 nA was meant. The half-step shift is then 1.12 steps at tt and 1.22 at fs, and at fs the midscale step (63 to 64) is reversed (DNL -1.19), which is where every nominal calibration ends.

@@ -20,13 +20,13 @@ Every analog block is a hand-written SPICE subcircuit on pfet_01v8, nfet_01v8, r
 
 ## Results
 
-Figures from `signoff run signoff/vinull.toml` at commit 8b0c393 (the `make test` of that tree), with the core extracted (capacitance only) and the other blocks as schematics. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high), fast (ff, 1.98 V, 85 C, low), and fs and sf (1.8 V, 27 C). Mismatch rows are 20 fixed-seed samples at the typical process, 1.62 V, at -40 and 85 C. The datasheet's full set of curves is later work.
+Figures from `signoff run signoff/vinull.toml` at commit cff8d77 (the `make test` of that tree), with the core extracted (capacitance only) and the other blocks as schematics. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high), fast (ff, 1.98 V, 85 C, low), and fs and sf (1.8 V, 27 C). Mismatch rows are 20 fixed-seed samples at the typical process, 1.62 V, at -40 and 85 C. The datasheet's full set of curves is later work.
 
 | figure | limit | tt | slow | fast | fs | sf |
 |---|---|---|---|---|---|---|
 | output change for a 1 mV step (mV) | 98 to 102 | 100.01 | 99.99 | 100.01 | 100.01 | 100.01 |
 | residual input offset (uV) | at most 25 (stretch 5) | 0.13 | 0.54 | 0.17 | 0.43 | 0.20 |
-| output ripple at 100 kHz (mV pp) | stretch, at most 10 at tt | 2.60 | 2.22 | 3.26 | 1.31 | 3.92 |
+| output ripple at 100 kHz (mV pp) | stretch, at most 10 at tt | 2.60 | 2.23 | 3.26 | 1.30 | 3.92 |
 | trim code after calibration | | 63 | 63 | 63 | 63 | 63 |
 | pre-chop offset, nominal circuit (uV) | at most 100 at fs and sf | | | | 11.5 | 62.0 |
 | DC open-loop gain (dB) | at least 80 | 119.6 | 119.3 | 117.1 | 119.9 | 119.3 |
@@ -35,7 +35,7 @@ Figures from `signoff run signoff/vinull.toml` at commit 8b0c393 (the `make test
 | balance loop phase margin (deg) | at least 55 | 75.7 | 79.7 | 70.1 | 75.6 | 75.8 |
 | beta multiplier, highest loop gain (dB) | below 0 | -6.78 | -6.81 | -6.62 | -6.79 | -6.77 |
 | comparator, wrong decisions | 0 | 0 | 0 | 0 | 0 | 0 |
-| comparator, hold margin before sampling (us) | at least 40 | 49.97 | 49.94 | 49.98 | 49.97 | 49.96 |
+| comparator, hold margin before sampling (us) | at least 40 | 49.96 | 49.93 | 49.98 | 49.97 | 49.96 |
 | Miller plate, lowest level in calibration (V) | at least 0 | 0.60 | 0.64 | 0.57 | 0.63 | 0.57 |
 | Miller plate, distance below vdd (V) | at least 0 | 0.55 | 0.40 | 0.64 | 0.54 | 0.55 |
 | bias start-up, worst of three starts (us) | at most 50 | 1.33 | 1.52 | 1.34 | 1.47 | 1.23 |
