@@ -402,7 +402,7 @@ Earlier comparators missed here. The nominal circuit at ff, 1.62 V, 85 C ended c
 Calibration from either side
 ----------------------------
 
-At nominal every corner ends at code 63 (one drop, then six keeps), so ``make skew`` calibrates a copy of the circuit with 0.4 mV (about 2.5 steps) in series with one pair gate, of each sign, in the nominal mismatch bench (schematic core). The plus side makes a keep and then five drops before its last keep, and the minus side a drop followed by keeps. At commit c7c5b2b:
+At nominal every corner ends at code 63 (one drop, then six keeps), so ``make skew`` calibrates a copy of the circuit with 0.4 mV (about 2.5 steps) in series with one pair gate, of each sign, in the nominal mismatch bench (schematic core). The plus side makes a keep and then five drops before its last keep, and the minus side a drop followed by keeps. At commit cff8d77:
 
 .. list-table::
    :header-rows: 1
@@ -453,16 +453,16 @@ At nominal every corner ends at code 63 (one drop, then six keeps), so ``make sk
      - sf
      - 65
      - 243.2
-     - 71.3
+     - 71.2
      - 0.21
      - 0.86
    * - +0.4
      - fs
      - 65
-     - 285.5
+     - 285.4
      - 100.5
      - 0.27
-     - 0.75
+     - 0.76
    * - +0.4
      - ss, passives low, 1.62 V, -40 C
      - 66
@@ -504,7 +504,7 @@ At nominal every corner ends at code 63 (one drop, then six keeps), so ``make sk
      - -542.5
      - 25.3
      - 0.54
-     - 0.35
+     - 0.36
    * - -0.4
      - ss, 1.62 V, 85 C
      - 61
