@@ -402,7 +402,7 @@ Earlier comparators missed here. The nominal circuit at ff, 1.62 V, 85 C ended c
 Calibration from either side
 ----------------------------
 
-At nominal every corner ends at code 63 (one drop, then six keeps), so ``make skew`` calibrates a copy of the circuit with 0.4 mV (about 2.5 steps) in series with one pair gate, of each sign, in the nominal mismatch bench (schematic core). The plus side makes a keep and then five drops before its last keep, and the minus side a drop followed by keeps. At commit cff8d77:
+At nominal every corner ends at code 63 (one drop, then six keeps), so ``make skew`` calibrates a copy of the circuit with 0.4 mV (about 2.5 steps) in series with one pair gate, of each sign, in the nominal mismatch bench (schematic core). The plus side makes a keep, five drops and a keep, and the minus side a drop, four keeps, a drop and a keep. At commit cff8d77:
 
 .. list-table::
    :header-rows: 1
