@@ -1,21 +1,10 @@
 vinull bias loop: beta multiplier's positive-feedback loop broken between its nmos diode and the nmos gates
 
-* each line into a diode like its consumer's, as in the startup bench
-.subckt consumers tail sink cascn cascp out dac rep vdd vss
-xtail tail tail vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsink sink sink vss vss sky130_fd_pr__nfet_01v8 w=15.4 l=4 ad=4.47 as=4.47 pd=31.38 ps=31.38
-xcascn cascn cascn nlevel vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xrn nlevel vss vss sky130_fd_pr__res_high_po w=0.69 l=124
-xcascp cascp cascp plevel vdd sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xrp vdd plevel vss sky130_fd_pr__res_high_po w=0.69 l=124
-xout out out vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xdac dac dac vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrep rep rep vss vss sky130_fd_pr__nfet_01v8 w=6.66 l=1 ad=1.93 as=1.93 pd=13.9 ps=13.9
-.ends consumers
+.include benches/consumers.sp
 
 vsupply vdd 0 {vdd}
 xbias tail sink cascn cascp out dac rep ndrive ngate vdd 0 bias
-xloads tail sink cascn cascp out dac rep vdd 0 consumers
+xloads tail sink cascn cascp out dac rep vdd vdd 0 consumers
 
 * the gates present a few pf against the diode's 1/gm, so a voltage and a current injection are combined
 vprobe ngate ndrive dc 0 ac 1

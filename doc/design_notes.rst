@@ -220,7 +220,7 @@ The comparator reads the sign of out - ref while the amplifier runs open loop in
 
 The ``comparator`` bench drives out through 56 kohm (the open-loop output resistance of the second stage, 35 kohm at 0.3 V and 51 to 57 kohm at 1 V) with 10 pF and the divider, from source levels computed so that out lands at each intended level, and loads dec with one small inverter. Every ordered pair of out - ref at +0.5 mV, -0.5 mV, out at 3 mV and out at vdd - 3 mV follows once. At the five corners of ``make test`` and the crossings of ``make crossings`` at commit cff8d77 it gave no wrong decision, and hold margins from 49.93 us (slow) to 49.98 us (fast), so dec settles within about 70 ns of the evaluation's start and holds for the rest of the phase.
 
-The calibration benches (system, mismatch and comparator) set reltol to 1e-4 and chgtol to 0.1 fC and cap the time step at 100 ns, so the transient resolves each logic transition step by step (failure 17). With these settings a system run takes about 100 s against about 60 s with the defaults (four runs side by side on the loaded machine, at commit cff8d77).
+The calibration benches (system, mismatch and comparator) set reltol to 1e-4 and chgtol to 0.1 fC and cap the time step at 100 ns, so the transient resolves each logic transition step by step (failure 17). With these settings a system run takes about 100 s against about 60 s with the defaults (four runs side by side on the loaded machine, session build of ngspice, at commit cff8d77).
 
 Miller plate
 ------------
@@ -245,7 +245,7 @@ The startup bench starts three copies of the bias block: after a 10 us supply ra
 CPU time
 --------
 
-One run of each long bench, single thread, at tt: system 108 s, mismatch about 45 s a sample, supply 26 s (schematic, commit e14f732). ``make test`` at commit cff8d77, with five corners, the extracted core and 40 mismatch samples, took 5 min 0 s on 8 cores (35.7 CPU minutes), of which the spec check of signoff/vinull.toml took 288 s and the whole of signoff/core.toml under 30 s.
+One run of each long bench, single thread, at tt: system 108 s, mismatch about 45 s a sample, supply 26 s (schematic, commit e14f732). ``make test`` at commit cff8d77, with five corners, the extracted core and 40 mismatch samples, took 5 min 0 s on 8 cores (35.7 CPU minutes) with this machine's session build of ngspice, of which the spec check of signoff/vinull.toml took 288 s and the whole of signoff/core.toml under 30 s. ``.ci/run`` in a fresh clone with the stock ngspice build that CI uses took 23 min 24 s on 8 cores (166.8 CPU minutes), so a 2-core machine would need about 85 minutes. The calibration benches' tolerances and 100 ns steps cost most of it. One nominal mismatch run at tt takes 176 s of CPU with them, 104 s without the reltol setting and 44 s with ngspice's defaults (stock build).
 
 Windows
 -------
@@ -570,4 +570,4 @@ Failures and fixes
 17. **Held decisions flipped at clock edges.** In the system bench at fs a resolved decision flipped as calclk rose, one of 40 mismatch samples ended at code 31 with 6.4 mV, and in the crossings the nominal circuit at ff, 1.62 V, 85 C ended at codes from 31 to 62 as the comparator and settings changed. In the comparator bench single decisions flipped at one corner or another as the integration settings changed. Each flip came inside one long time step across a logic transition, typically while the calclk Schmitt trigger switched (calclk near 0.87 V at ff, 1.62 V, 85 C, before the StrongARM's reset began at 1.05 V), and a resolved StrongARM or a held SR latch ended the step in its other state with nothing driving it. A rising set input drove the top device of its NAND stack, which can join the held output to the discharged middle node, so the set inputs now drive the bottom devices, which removed the flip in the 40-sample run. The other flips remained until the calibration benches set reltol to 1e-4 and chgtol to 0.1 fC (a small gate switches a few fC, under the default 10 fC) and capped the step at 100 ns. Gear integration, a tighter trtol, a decision window, a capacitor hold after the SR latch and bleeders on the StrongARM's drains were tried on the way and dropped, because each only moved the flips to other corners.
 18. **StrongARM gates on unequal impedances.** A StrongARM fed from the preamplifier's high-impedance output and its diode node turned its own kickback into a difference that reached the size of a 0.5 mV input, and at slow its pair sat below threshold at the diode level (0.72 V), so decisions took 0.2 to 1.3 us. Two equal inverters now drive its gates from rail to rail.
 19. **Calibration at fs ended at code 64 with -147 uV before chopping.** The half unit was one 1.25/8 finger, which carried 0.87 of a unit at tt and 0.90 at fs because of the narrow-width threshold shift, so the shift between the modes was nearly a whole step. A DC sweep of a test current out of fold_p in both modes at fs showed the modes 57.5 nA apart, exactly twice the half unit's current. The half unit is now two 2.5/8 unit fingers in series (0.55 of a unit at tt and fs), and the nominal mismatch bench at fs ends at code 63 with 11.5 uV.
-20. **Slow trial after a run of drops (open).** In calibration the Miller branch is open, so stage 1 drives out1 as a bare high-impedance node. With out at the low rail for several trials, out1 sits near the top of its range, and a trial worth half a step (about 35 nA of net current at slow) takes longer than the 50 us before evaluation to bring out back through ref, so the search can end one code low (``make skew``, slow, +0.4 mV). The pre-chop rows are still met, because one code is under 0.2 mV. The fix planned is to reset out1 to the hold level at the start of each trial, which needs a trial pulse from calclk in the output stage. It is listed in ``signoff/pending``.
+20. **Slow trial after a run of drops (open).** In calibration the Miller branch is open, so stage 1 drives out1 as a bare high-impedance node. With out at the low rail for several trials, out1 sits near the top of its range, and a trial worth half a step (about 35 nA of net current at slow) takes longer than the 50 us before evaluation to bring out back through ref, so the search can end one code low (``make skew``, slow, +0.4 mV). The pre-chop rows are still met, because one code is under 0.2 mV. The fix planned is to reset out1 to the hold level at the start of each trial, which needs a trial pulse from calclk in the output stage and a review of that change. No row fails on it, so it is kept here and in the review table rather than in ``signoff/pending``.

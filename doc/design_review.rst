@@ -81,7 +81,7 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
      - Every corner ended calibration at code 63 (one drop, then six keeps), so falling trials and small residuals at slow and fast were never exercised.
      - leaves the search unproved away from tt
      - ``make skew`` runs the nominal mismatch bench in a copy of the project with 0.4 mV (about 2.5 steps) in series with one pair gate, of either sign, at tt, fast and each crossing.
-     - ``make skew`` (design notes, outside CI). It found the slow trial after a run of drops at slow (one code low, 135.8 uV), which is open and listed in ``signoff/pending``.
+     - ``make skew`` (design notes, outside CI). It found the slow trial after a run of drops at slow (one code low, 135.8 uV), which is open (design notes, failure 20).
    * - R12
      - The comparator decided wrongly with out near ground. Its starved StrongARM tail left both input devices in deep triode, and at fs calibration ended at code 80 with 2.9 mV of pre-chop offset. A held decision also flipped on a calclk rising edge.
      - blocks the pre-chop rows at fs
