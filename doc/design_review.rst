@@ -105,7 +105,7 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
    * - V4
      - The comparator bench drives out through 56 kohm against the 101 kohm divider, so out may not reach the rails.
      - would leave the rail cases untested
-     - Partly a fault, not mended in this issue. The bench computes its source levels through the nominal divider, so out lands at the intended levels only where the passives are nominal. Its record shows out within 16 mV of ground and 76 mV below vdd at fast (passives low), and 0.09 V above vdd at ff with passives high (a crossing). Every rail case still puts out more than 1.3 V away from ref.
+     - Partly a fault, not mended in this issue. The bench computes its source levels through the nominal divider, so out lands at the intended levels only where the passives are nominal. Its record shows out within 16 mV of ground and 76 mV below vdd at fast (passives low), and 0.09 V above vdd at ff with passives high (a crossing). Every rail case still puts out at least 0.28 V below ref or 1.3 V above it.
      - ``comparator`` bench record (``sign`` at each sampling edge).
    * - V5
      - With the preamplifier's diode level (0.72 V at slow) on its gates, the StrongARM's PMOS pair is below threshold at slow and decides in 0.5 to 1.3 us against the plan's 100 ns.
