@@ -80,8 +80,8 @@ xwbn1 won_below_n latch_below won_below_mid vss sky130_fd_pr__nfet_01v8 l=0.5 w=
 xwbn2 won_below_mid evaluate vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * nand sr latch, holds through reset
-* set inputs at the bottom of each stack: on top, a rising set input joined the
-* held-high output to a discharged stack node, and the shared charge flipped the latch
+* set inputs at the bottom of each stack: on top, a rising set input can join the
+* held-high output to a discharged stack node and pull it through the other gate's threshold
 xhap1 decision won_above_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhap2 decision decision_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhan1 decision decision_n decision_mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
