@@ -5,7 +5,7 @@ CROSSINGS := slow,ff_hot_low,ss_hot_low,sf,fs,ss_passives_low,ff_passives_high
 CROSSING_BENCHES := system loop balance bias_loop startup comparator mismatch
 SKEW_CORNERS := tt,fast,$(CROSSINGS)
 
-.PHONY: all rtl layout picture system test margins crossings skew clean
+.PHONY: all rtl layout picture system test margins crossings skew transfer plots clean
 
 all: system
 
@@ -62,6 +62,11 @@ skew: rtl $(DESIGN)
 	  (cd $$copy && signoff sim $(DESIGN) mismatch --schematic --corner $(SKEW_CORNERS) --samples 0 -j 8 --out build/run) || status=1; \
 	done; \
 	exit $$status
+
+# the model's final code against offset over the whole trim range, with the tt parameters
+transfer: rtl layout
+	signoff sim $(CONFIG) model --corner tt --out build/transfer/run
+	python3 model/transfer.py build/transfer/run/spec/model/tt build/transfer
 
 clean:
 	$(MAKE) -C rtl clean

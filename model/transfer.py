@@ -1,0 +1,89 @@
+"""Final code against input offset in the model, over the whole trim range.
+
+usage: transfer.py MODEL_RUN OUT
+MODEL_RUN is a model bench run folder (its parameters.txt); OUT gets transfer.txt.
+"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import extract  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+NAMES = ("gain_open", "feedback_ratio", "offset_v", "trim_step_v", "shift_steps", "residual_v", "vdd_v", "ref_v")
+
+# sixteen points a step, and eight steps past each end of the range
+POINTS_PER_STEP = 16
+BEYOND = 8
+
+
+def sweep(params, out):
+    step = abs(params["trim_step_v"])
+    span = (64 + BEYOND) * step
+    points = 2 * (64 + BEYOND) * POINTS_PER_STEP + 1
+    binary = out / "transfer.vvp"
+    sources = [ROOT / "model" / "vinull.sv", ROOT / "model" / "transfer.sv", ROOT / "rtl" / "sar.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(s) for s in sources], check=True)
+    record = out / "transfer.txt"
+    args = [f"+{name}={params[name]:.9e}" for name in NAMES if name != "offset_v"]
+    args += [f"+offset_from_v={-span:.9e}", f"+offset_to_v={span:.9e}", f"+points={points}", f"+record={record}"]
+    subprocess.run(["vvp", "-N", str(binary)] + args, check=True, capture_output=True)
+    rows = []
+    for line in record.read_text().splitlines()[1:]:
+        offset, code, prechop = line.split()
+        rows.append((float(offset), int(code), float(prechop)))
+    if len(rows) != points:
+        raise SystemExit(f"transfer: {len(rows)} of {points} points recorded")
+    return rows
+
+
+def ideal_code(params, offset):
+    # the largest code whose offset in calibration is above zero
+    step, shift = params["trim_step_v"], params["shift_steps"]
+    codes = [code for code in range(128) if offset + step * (code - 64 - shift) > 0]
+    return max(codes) if codes else 0
+
+
+def main():
+    run, out = Path(sys.argv[1]), Path(sys.argv[2])
+    out.mkdir(parents=True, exist_ok=True)
+    params = extract.figures((run / "parameters.txt").read_text(), NAMES)
+    rows = sweep(params, out)
+    step = abs(params["trim_step_v"])
+
+    codes = [code for _, code, _ in rows]
+    reached = sorted(set(codes))
+    missing = [code for code in range(128) if code not in reached]
+    backwards = sum(1 for a, b in zip(codes, codes[1:]) if b < a)
+    wrong = [(offset, code) for offset, code, _ in rows if code != ideal_code(params, offset)]
+
+    # trimmed within one step: the range that the search covers
+    inside = [offset for offset, _, prechop in rows if abs(prechop) <= step]
+    outside = len(rows) - len(inside)
+
+    # each code's width in steps, from the sweep's resolution
+    widths = {code: codes.count(code) / POINTS_PER_STEP for code in reached if code not in (0, 127)}
+    carries = {63: 64, 31: 32, 95: 96, 15: 16, 47: 48, 79: 80, 111: 112}
+    carry_seen = all(b in reached and a in reached and codes.index(b) == len(codes) - codes[::-1].index(a)
+                     for a, b in carries.items())
+
+    print(f"points = {len(rows)}")
+    print(f"trim_step_uv = {params['trim_step_v'] * 1e6:.3f}")
+    print(f"range_low_mv = {min(inside) * 1e3:.3f}")
+    print(f"range_high_mv = {max(inside) * 1e3:.3f}")
+    print(f"codes_reached = {len(reached)}")
+    print(f"codes_missing = {len(missing)}")
+    print(f"backward_steps = {backwards}")
+    print(f"off_ideal_points = {len(wrong)}")
+    print(f"outside_range_points = {outside}")
+    print(f"narrowest_code_steps = {min(widths.values()):.3f}")
+    print(f"widest_code_steps = {max(widths.values()):.3f}")
+    print(f"major_carries_adjacent = {int(carry_seen)}")
+    for offset, code in wrong[:20]:
+        print(f"off ideal: {offset * 1e6:.1f} uV gives {code}, ideal {ideal_code(params, offset)}")
+
+
+if __name__ == "__main__":
+    main()
