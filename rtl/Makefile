@@ -8,7 +8,11 @@ LIBRARY := $(BUILD)/sar_cosim.so
 # trigger once at time zero, which needs rst_n low at the start of a run.
 VERILATOR_FLAGS := --top-module sar_cosim --x-initial-edge
 
-.PHONY: all clean
+# logic benches write to the signoff run folder, or to build/ outside signoff
+SIMULATION := $(or $(SIGNOFF_DIR),$(ROOT)/build/sar_sim)
+MODEL      := $(ROOT)/model/vinull.sv
+
+.PHONY: all bench reset clean
 
 all: $(LIBRARY)
 
@@ -20,6 +24,17 @@ $(LIBRARY): $(SOURCES) Makefile
 	mkdir -p $(BUILD)
 	cd $(BUILD) && ngspice vlnggen -- $(VERILATOR_FLAGS) $(SOURCES)
 	mv $(BUILD)/.so $@
+
+# vvp -N exits with status 1 on $stop as well as on $fatal
+bench:
+	mkdir -p $(SIMULATION)
+	iverilog -g2012 -o $(SIMULATION)/sar_bench.vvp $(MODEL) $(CURDIR)/sar.sv $(CURDIR)/sar_bench.sv
+	vvp -N $(SIMULATION)/sar_bench.vvp
+
+reset:
+	mkdir -p $(SIMULATION)
+	iverilog -g2012 -o $(SIMULATION)/sar_reset.vvp $(CURDIR)/sar.sv $(CURDIR)/sar_reset.sv
+	vvp -N $(SIMULATION)/sar_reset.vvp
 
 clean:
 	rm -rf $(BUILD)
