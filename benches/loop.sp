@@ -57,5 +57,8 @@ let gain_crossings = mean(changes)*length(changes)
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "unity_gain_mhz = $&unity_gain_mhz"
 echo "gain_crossings = $&gain_crossings"
+
+* record for the datasheet's plots
+wrdata loop_record.txt gain_db phase_deg
 .endc
 .end

@@ -58,5 +58,8 @@ echo "step_mv = $&step_mv"
 echo "residual_offset_uv = $&residual_offset_uv"
 echo "ripple_mvpp = $&ripple_mvpp"
 echo "trim_code = $&trim_code"
+
+* record for the datasheet's plots
+wrdata system_record.txt v(out) v(ref)
 .endc
 .end
