@@ -65,8 +65,14 @@ skew: rtl $(DESIGN)
 
 # the model's final code against offset over the whole trim range, with the tt parameters
 transfer: rtl layout
-	signoff sim $(CONFIG) model --corner tt --out build/transfer/run
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/transfer/run
 	python3 model/transfer.py build/transfer/run/spec/model/tt build/transfer
+
+# the datasheet's curves from the records of make test (or another signoff run) and make transfer
+SIGNOFF_RUN ?= build/signoff/vinull
+RUN_NAME ?= signoff run of signoff/vinull.toml at $(shell git rev-parse --short HEAD), extracted core
+plots:
+	python3 model/plots.py $(SIGNOFF_RUN) build/transfer doc --run "$(RUN_NAME)"
 
 clean:
 	$(MAKE) -C rtl clean

@@ -242,10 +242,147 @@ Start-up
 
 The startup bench starts three copies of the bias block: after a 10 us supply ramp, after a 10 ms ramp, and from the zero-current state at full supply (held by ``.ic`` through the operating point and released by the transient). A fast ramp alone can start a beta multiplier through its gate capacitance, so it cannot show that the start-up circuit works. ``benches/settle.py`` takes the settling time of each start from the bench's record and reports the worst, and a start that ends dead or still drifting reports the whole window after its ramp. Its unit tests are in ``tests/test_settle.py``. With the planted fault ``startup_cut`` (the start-up injector's drain on the wrong node) every corner reads 10200 us.
 
+Model
+-----
+
+``model/vinull.sv`` is a real-number model of the whole circuit, and ``rtl/sar.sv`` runs inside it unchanged. With V_os the input offset at code 64 with the choppers held, s the change of that offset for one code up, h the shift of the calibration mode in codes, A0 the open-loop gain and beta the divider ratio:
+
+- the pre-chop offset at code c is V_pre = V_os + s (c - 64);
+- in calibration the amplifier runs open loop with its gates on ref, so out = ref + A0 (V_pre - s h), within the rails, and the comparator keeps the bit when out is above ref at the falling calclk edge;
+- in amplify mode out = ref + G (inp - ref + V_x), within the rails, with G = A0 / (1 + A0 beta) and V_x the pre-chop offset with the choppers held or the residual V_res while chopping.
+
+The model has no settling. Each trial's decision is the sign of the static open-loop output.
+
+The model bench (``model``, ``model/bench.py``) takes each parameter from block simulations that it runs itself at the corner or sample it is given, then runs the model's calibration in Icarus and the transistors' own calibration, and prints both codes and ``code_error_lsb``. ``model/extract.py`` turns the block records into parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - block simulation (amplifier and divider, choppers held, cal low, unless stated)
+   * - A0
+     - AC at 0.01 Hz at code 64, out / (inp - inn)
+   * - beta
+     - the same AC point, (fb - ref) / (out - ref)
+   * - V_os
+     - operating point at code 64, (out - ref) / G
+   * - s
+     - operating points at codes 60 and 68, the difference over 8 codes, over G
+   * - h
+     - drain current of the half unit at code 64 over the mean unit current of the seven groups
+   * - V_res
+     - 170 us at code 64 chopped at 100 kHz, mean of out - ref from 130 to 170 us, over G
+
+Codes 60 and 68 lie either side of the major carry at 64, so the step includes the error of the bit 6 group against the six below it. The kit draws mismatch in netlist order, so each block deck places the amplifier and the divider first, as ``vinull`` does, and a numbered sample is then the same circuit in every deck of the bench. The calibration deck reads the offset at code 64 while the SAR is held in reset, and the bench prints it (``reset_offset_uv``) beside the block figure (``offset_uv``). In the 12-sample run below the two agreed within 0.1 uV in every sample.
+
+From ``signoff run signoff/vinull.toml`` in the clean-clone CI run at commit d813cc3 (extracted core, stock ngspice):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - V_os (uV)
+     - s (uV)
+     - h (codes)
+     - A0 (dB)
+     - V_res (uV)
+     - model code
+     - transistor code
+     - code error (LSB)
+   * - tt
+     - -135.567
+     - -177.508
+     - 0.5544
+     - 118.85
+     - 0.084
+     - 63
+     - 63
+     - 0
+   * - slow
+     - -118.279
+     - -148.531
+     - 0.5451
+     - 118.27
+     - -0.115
+     - 63
+     - 63
+     - 0
+   * - fast
+     - -142.758
+     - -193.543
+     - 0.5554
+     - 116.46
+     - 0.367
+     - 63
+     - 63
+     - 0
+   * - fs
+     - -114.119
+     - -172.437
+     - 0.5798
+     - 119.24
+     - -0.186
+     - 63
+     - 63
+     - 0
+   * - sf
+     - -157.336
+     - -182.687
+     - 0.53
+     - 118.4
+     - 0.381
+     - 63
+     - 63
+     - 0
+
+At nominal every corner ends at code 63. The project row ``model_agreement_mismatch`` runs the bench over 8 samples at tt and 1.62 V. A run of 12 samples (``signoff sim signoff/vinull.toml model --corner tt --samples 12 --at vdd=1.62``, session ngspice, on the tree of commit d813cc3) gave offsets from -1858.6 to +354.0 uV at code 64, steps from -190.7 to -172.2 uV, shifts from 0.538 to 0.563 codes, and codes from 53 to 66. The model and the transistors agreed exactly in 10 samples. In samples 2 and 8 the transistors ended one code below the model (64 against 65, and 60 against 61). Both are the settling of failure 20. In sample 2 the trial of code 65 followed five trials with out at the low rail and left out 0.206 V below ref at the evaluation, where the static output would have been above ref. In sample 8 the trial of code 61 followed one such trial and left out 0.271 V below ref. Only the first 8 samples gate, and sample 7 (code 53) is among them.
+
+The planted fault ``tests/faults/trim_group_half.patch`` draws the bit 6 group with 32 fingers. The extracted step then changes sign, the model's search runs to code 127 and the transistors' ends near 79, so ``model_agreement`` fails (48 LSB at tt in a copy of the tree of commit d813cc3, session ngspice).
+
+Transfer
+~~~~~~~~
+
+``make transfer`` runs the model bench at tt, then calibrates the model at 2305 offsets from -72 to +72 steps, 16 points a step (``model/transfer.py``, ``model/transfer.sv``), and writes ``build/transfer/transfer.txt``. On the tree of commit d813cc3 (model, tt parameters: s = -177.5 uV, h = 0.554):
+
+- every code from 0 to 127 was reached, each over exactly one step, with no step backwards, and every transition lay at the threshold of the equations above (0 of 2305 points off);
+- each major carry (15/16, 31/32, 47/48, 63/64, 79/80, 95/96 and 111/112) fell between adjacent points;
+- the offset after calibration stayed within one step from -11.538 to +11.360 mV. The 240 points beyond these ends, at codes 0 and 127, are the misses of the record: the trim cannot reach them.
+
+The model's DAC is ideal, so the record shows the search and the range, not the DNL of the drawn groups, which the transistor runs carry.
+
+SAR logic and flow
+------------------
+
+``rtl/sar_bench.sv`` runs the SAR inside the model with s = -170 uV and h = 0.5 over 261 cases: code 64, offsets beyond both ends of the range (codes 0 and 127), a quarter step either side of each of the 127 thresholds (every carry among them), and two resets in the middle of a search, one followed by a new offset. The expected code comes from the equations, not from the SAR, and a case whose decisions lie within 0.1 step of a threshold stops the bench. After every calclk edge it checks the trial code, cal and done, and over each whole search cal's rise on the first edge after release, its 800 us high time and a single rise of done. It gives 0 failures. With the planted fault ``tests/faults/sar_early_done.patch`` (the search ends on probe[1], so cal falls one period early and bit 0 is never decided) it gives 1303.
+
+``rtl/sar_reset.sv`` holds rst_n low from time zero in Icarus and counts trim, cal and done bits that are X or Z at time zero and after each of 8 clock edges: 0. rst_n is driven low by a nonblocking assignment at time zero, because a declaration initializer makes no event and the asynchronous reset would then wait for the first clock edge. In copies of the SAR without the reset value of trim, cal or done the test counted 63, 9 and 9 unknown outputs.
+
+``flow/harden.sh`` hardens ``rtl/sar.sv`` with the stock OpenROAD flow for sky130hd on an 80 x 80 um die (60 x 60 um core, placement density 0.5). ``flow/config.mk`` gives the flow CORNERS = slow fast with sky130_fd_sc_hd__ss_n40C_1v60 and sky130_fd_sc_hd__ff_100C_1v95, the views nearest to the slow and fast corners, and a hold margin of 0.1 ns. ``flow/constraint.sdc`` sets the 10 kHz calclk with a 5% derate (early 0.95, late 1.05) and constrains cmp from the falling edge, where the comparator decides. The violation count is the detailed router's own (5_2_route.json). The slacks are read from the flow's final database, netlist constraints and parasitics with one corner's Liberty loaded at a time, rather than from its final report, which times both corners in one session. In the CI run at commit d813cc3 the flow's own worst hold slack over both corners (0.268 ns, from its final report) lay within 7 ps of the fast-corner figure (0.274 ns). The hardened SAR has 130 instances (fill and taps included) with 968 um2 of cell area. The flow extracts one nominal RC corner, which serves both corners.
+
+From the clean-clone CI run at commit d813cc3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - router violations
+     - 0
+   * - setup slack, slow (ns)
+     - 48998.64
+   * - hold slack, slow (ns)
+     - 0.6926
+   * - setup slack, fast (ns)
+     - 48999.53
+   * - hold slack, fast (ns)
+     - 0.2743
+
+The setup slack is about half the calclk period, because cmp arrives from the falling edge. The worst hold path at slow is the removal check of rst_n, which the flow's hold repair mended with a delay cell.
+
 CPU time
 --------
 
-One run of each long bench, single thread, at tt: system 108 s, mismatch about 45 s a sample, supply 26 s (schematic, commit e14f732). ``make test`` at commit cff8d77, with five corners, the extracted core and 40 mismatch samples, took 5 min 0 s on 8 cores (35.7 CPU minutes) with this machine's session build of ngspice, of which the spec check of signoff/vinull.toml took 288 s and the whole of signoff/core.toml under 30 s. ``.ci/run`` in a fresh clone with the stock ngspice build that CI uses took 23 min 24 s on 8 cores (166.8 CPU minutes) at commit f88bd12 and 26 min 13 s (186.9 CPU minutes) at commit 615dd11, so a 2-core machine would need 85 to 95 minutes, close to the 120 minute limit of a CI run. The calibration benches' tolerances and 100 ns steps cost most of it. One nominal mismatch run at tt takes 176 s of CPU with them, 104 s without the reltol setting and 44 s with ngspice's defaults (stock build).
+One run of each long bench, single thread, at tt: system 108 s, mismatch about 45 s a sample, supply 26 s (schematic, commit e14f732). ``make test`` at commit cff8d77, with five corners, the extracted core and 40 mismatch samples, took 5 min 0 s on 8 cores (35.7 CPU minutes) with this machine's session build of ngspice, of which the spec check of signoff/vinull.toml took 288 s and the whole of signoff/core.toml under 30 s. ``.ci/run`` in a fresh clone with the stock ngspice build that CI uses took 23 min 24 s on 8 cores (166.8 CPU minutes) at commit f88bd12 and 26 min 13 s (186.9 CPU minutes) at commit 615dd11, so a 2-core machine would need 85 to 95 minutes, close to the 120 minute limit of a CI run. The model bench (14 runs of a calibration with its block simulations), its fault (5 more) and the flow brought the clean-clone run at commit d813cc3 to 46 min 51 s on 8 cores, of which the spec check of signoff/vinull.toml took 2470 s and its faults 309 s. Its CPU time was not measured. The calibration benches' tolerances and 100 ns steps cost most of it. One nominal mismatch run at tt takes 176 s of CPU with them, 104 s without the reltol setting and 44 s with ngspice's defaults (stock build).
 
 Windows
 -------
@@ -570,4 +707,4 @@ Failures and fixes
 17. **Held decisions flipped at clock edges.** In the system bench at fs a resolved decision flipped as calclk rose, one of 40 mismatch samples ended at code 31 with 6.4 mV, and in the crossings the nominal circuit at ff, 1.62 V, 85 C ended at codes from 31 to 62 as the comparator and settings changed. In the comparator bench single decisions flipped at one corner or another as the integration settings changed. Each flip came inside one long time step across a logic transition, typically while the calclk Schmitt trigger switched (calclk near 0.87 V at ff, 1.62 V, 85 C, before the StrongARM's reset began at 1.05 V), and a resolved StrongARM or a held SR latch ended the step in its other state with nothing driving it. A rising set input drove the top device of its NAND stack, which can join the held output to the discharged middle node, so the set inputs now drive the bottom devices, which removed the flip in the 40-sample run. The other flips remained until the calibration benches set reltol to 1e-4 and chgtol to 0.1 fC (a small gate switches a few fC, under the default 10 fC) and capped the step at 100 ns. Gear integration, a tighter trtol, a decision window, a capacitor hold after the SR latch and bleeders on the StrongARM's drains were tried on the way and dropped, because each only moved the flips to other corners.
 18. **StrongARM gates on unequal impedances.** A StrongARM fed from the preamplifier's high-impedance output and its diode node turned its own kickback into a difference that reached the size of a 0.5 mV input, and at slow its pair sat below threshold at the diode level (0.72 V), so decisions took 0.2 to 1.3 us. Two equal inverters now drive its gates from rail to rail.
 19. **Calibration at fs ended at code 64 with -147 uV before chopping.** The half unit was one 1.25/8 finger, which carried 0.87 of a unit at tt and 0.90 at fs because of the narrow-width threshold shift, so the shift between the modes was nearly a whole step. A DC sweep of a test current out of fold_p in both modes at fs showed the modes 57.5 nA apart, exactly twice the half unit's current. The half unit is now two 2.5/8 unit fingers in series (0.55 of a unit at tt and fs), and the nominal mismatch bench at fs ends at code 63 with 11.5 uV.
-20. **Slow trial after a run of drops (open).** In calibration the Miller branch is open, so stage 1 drives out1 as a bare high-impedance node. With out at the low rail for several trials, out1 sits near the top of its range, and a trial worth half a step (about 35 nA of net current at slow) takes longer than the 50 us before evaluation to bring out back through ref, so the search can end one code low (``make skew``, slow, +0.4 mV). The pre-chop rows are still met, because one code is under 0.2 mV. The fix planned is to reset out1 to the hold level at the start of each trial, which needs a trial pulse from calclk in the output stage and a review of that change. No row fails on it, so it is kept here and in the review table rather than in ``signoff/pending``.
+20. **Slow trial after a run of drops (open).** In calibration the Miller branch is open, so stage 1 drives out1 as a bare high-impedance node. With out at the low rail for several trials, out1 sits near the top of its range, and a trial worth half a step (about 35 nA of net current at slow) takes longer than the 50 us before evaluation to bring out back through ref, so the search can end one code low (``make skew``, slow, +0.4 mV). The pre-chop rows are still met, because one code is under 0.2 mV. The fix planned is to reset out1 to the hold level at the start of each trial, which needs a trial pulse from calclk in the output stage and a review of that change. The model bench shows the same settling: in 2 of the 8 mismatch samples of ``model_agreement_mismatch`` the transistors end one code below the model, within the row's 1 LSB (Model, above). No row fails on it, so it is kept here and in the review table rather than in ``signoff/pending``.

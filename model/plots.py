@@ -100,9 +100,8 @@ def transfer(spec, transfer_folder, out, label):
     rows = [line.split() for line in (transfer_folder / "transfer.txt").read_text().splitlines()[1:]]
     parameters = figures(transfer_folder / "run" / "spec" / "model" / "tt" / "parameters.txt")
     step_v = abs(parameters["trim_step_v"])
-    figure, axes = plt.subplots(figsize=SIZE)
-    axes.step([float(row[0]) / step_v for row in rows], [int(row[1]) for row in rows], where="post",
-              lw=0.9, label="model, tt parameters")
+    offsets = [float(row[0]) / step_v for row in rows]
+    codes = [int(row[1]) for row in rows]
 
     # transistors: each run's offset at code 64 in its own trim steps
     points = []
@@ -110,12 +109,22 @@ def transfer(spec, transfer_folder, out, label):
         found = figures(log)
         if {"offset_uv", "trim_step_uv", "transistor_code"} <= found.keys():
             points.append((found["offset_uv"] / abs(found["trim_step_uv"]), found["transistor_code"]))
-    axes.plot([p[0] for p in points], [p[1] for p in points], "o", ms=3, color="C3",
-              label="transistors, corners and samples")
-    axes.set_xlabel("input offset at code 64 (trim steps)")
-    axes.set_ylabel("final trim code")
-    axes.legend(fontsize=7)
-    finish(figure, axes, label, out / "transfer.png")
+    if not points:
+        raise SystemExit("no model bench runs found")
+
+    figure, (whole, near) = plt.subplots(1, 2, figsize=SIZE)
+    for axes in (whole, near):
+        axes.step(offsets, codes, where="post", lw=0.9, label="model, tt parameters")
+        axes.plot([p[0] for p in points], [p[1] for p in points], "o", ms=3, color="C3",
+                  label="transistors, corners and samples")
+        axes.set_xlabel("offset at code 64 (steps)")
+    whole.set_ylabel("final trim code")
+    low = min(p[0] for p in points) - 2
+    high = max(p[0] for p in points) + 2
+    near.set_xlim(low, high)
+    near.set_ylim(64 + low - 2, 64 + high + 2)
+    whole.legend(fontsize=6, loc="upper left")
+    finish(figure, whole, label, out / "transfer.png")
 
 
 def mismatch(spec, out, label):
@@ -130,7 +139,8 @@ def mismatch(spec, out, label):
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(range(1, len(prechop) + 1), prechop, "s", ms=3, label="pre-chop")
     axes.plot(range(1, len(residual) + 1), residual, "o", ms=3, label="residual, chopped")
-    axes.axhline(25, color="C1", lw=0.6, ls=":")
+    axes.axhline(300, color="C0", lw=0.6, ls=":", label="pre-chop limit")
+    axes.axhline(25, color="C1", lw=0.6, ls=":", label="residual limit")
     axes.set_yscale("log")
     axes.set_xlabel("mismatch run")
     axes.set_ylabel("input offset (uV)")
