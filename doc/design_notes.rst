@@ -342,7 +342,7 @@ The planted fault ``tests/faults/trim_group_half.patch`` draws the bit 6 group w
 Transfer
 ~~~~~~~~
 
-``make transfer`` runs the model bench at tt, then calibrates the model at 2305 offsets from -72 to +72 steps, 16 points a step (``model/transfer.py``, ``model/transfer.sv``), and writes ``build/transfer/transfer.txt``. On the tree of commit d813cc3 (model, tt parameters: s = -177.5 uV, h = 0.554):
+``make transfer`` runs the model bench at tt, then calibrates the model at 2305 offsets from -72 to +72 steps, 16 points a step (``model/transfer.py`` with ``model/calibrate.sv``), and writes ``build/transfer/transfer.txt``. On the tree of commit d813cc3 (model, tt parameters: s = -177.5 uV, h = 0.554):
 
 - every code from 0 to 127 was reached, each over exactly one step, with no step backwards, and every transition lay at the threshold of the equations above (0 of 2305 points off);
 - each major carry (15/16, 31/32, 47/48, 63/64, 79/80, 95/96 and 111/112) fell between adjacent points;

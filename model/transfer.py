@@ -24,7 +24,7 @@ def sweep(params, out):
     span = (64 + BEYOND) * step
     points = 2 * (64 + BEYOND) * POINTS_PER_STEP + 1
     binary = out / "transfer.vvp"
-    sources = [ROOT / "model" / "vinull.sv", ROOT / "model" / "transfer.sv", ROOT / "rtl" / "sar.sv"]
+    sources = [ROOT / "model" / "vinull.sv", ROOT / "model" / "calibrate.sv", ROOT / "rtl" / "sar.sv"]
     subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(s) for s in sources], check=True)
     record = out / "transfer.txt"
     args = [f"+{name}={params[name]:.9e}" for name in NAMES if name != "offset_v"]

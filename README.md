@@ -71,7 +71,7 @@ Over the 40 mismatch runs the worst pre-chop offset is 118.9 uV (limit 300), the
 | SAR | rtl/sar.sv, rtl/sar_cosim.sv | search logic, and its wrapper for d_cosim |
 | SAR testbench, reset test | rtl/sar_bench.sv, rtl/sar_reset.sv | self-checking search around the model, four-state reset in Icarus |
 | flow | flow/config.mk, flow/constraint.sdc, flow/harden.sh | the stock OpenROAD flow on sky130hd at slow and fast |
-| model | model/vinull.sv, model/calibrate.sv, model/transfer.sv | real-number model, its calibration and the transfer sweep |
+| model | model/vinull.sv, model/calibrate.sv | real-number model, and its calibration at power-up or over a sweep of offsets |
 | model bench | model/bench.py, model/extract.py, model/*.cir | block simulations, parameter extraction, model against transistors |
 | records | model/transfer.py, model/plots.py, model/characteristics.py | make transfer, the datasheet's curves and tables |
 
