@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -91,7 +92,7 @@ def main():
     print(f"reset_offset_uv = {record['out_reset_v'] / gain * 1e6:.3f}")
     print(f"trim_step_uv = {params['trim_step_v'] * 1e6:.3f}")
     print(f"shift_steps = {params['shift_steps']:.4f}")
-    print(f"gain_open_db = {20 * __import__('math').log10(params['gain_open']):.2f}")
+    print(f"gain_open_db = {20 * math.log10(params['gain_open']):.2f}")
     print(f"feedback_ratio = {params['feedback_ratio']:.6f}")
     print(f"residual_uv = {params['residual_v'] * 1e6:.3f}")
     print(f"model_code = {model}")

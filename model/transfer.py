@@ -65,9 +65,11 @@ def main():
 
     # each code's width in steps, from the sweep's resolution
     widths = {code: codes.count(code) / POINTS_PER_STEP for code in reached if code not in (0, 127)}
-    carries = {63: 64, 31: 32, 95: 96, 15: 16, 47: 48, 79: 80, 111: 112}
-    carry_seen = all(b in reached and a in reached and codes.index(b) == len(codes) - codes[::-1].index(a)
-                     for a, b in carries.items())
+    # a major carry is seen when the code above follows the last point of the code below
+    last = {code: index for index, code in enumerate(codes)}
+    first = {code: index for index, code in reversed(list(enumerate(codes)))}
+    carry_seen = all(below in last and below + 1 in first and first[below + 1] == last[below] + 1
+                     for below in (15, 31, 47, 63, 79, 95, 111))
 
     print(f"points = {len(rows)}")
     print(f"trim_step_uv = {params['trim_step_v'] * 1e6:.3f}")
