@@ -28,7 +28,7 @@ The input chopper CH1, the PMOS pair, the folding sinks and the folding-node cho
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp | input | bridge output, around ref |
-| ref | input | 0.3 V reference, the bridge's lower tap |
+| ref | input | 0.3 V reference |
 | out | output | ref + 100 (inp - ref), drives 10 pF |
 | chop | input | 100 kHz chop clock |
 | calclk | input | 10 kHz calibration clock |
