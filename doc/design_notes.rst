@@ -382,7 +382,7 @@ The setup slack is about half the calclk period, because cmp arrives from the fa
 CPU time
 --------
 
-One run of each long bench, single thread, at tt: system 108 s, mismatch about 45 s a sample, supply 26 s (schematic, commit e14f732). ``make test`` at commit cff8d77, with five corners, the extracted core and 40 mismatch samples, took 5 min 0 s on 8 cores (35.7 CPU minutes) with this machine's session build of ngspice, of which the spec check of signoff/vinull.toml took 288 s and the whole of signoff/core.toml under 30 s. ``.ci/run`` in a fresh clone with the stock ngspice build that CI uses took 23 min 24 s on 8 cores (166.8 CPU minutes) at commit f88bd12 and 26 min 13 s (186.9 CPU minutes) at commit 615dd11, so a 2-core machine would need 85 to 95 minutes, close to the 120 minute limit of a CI run. The model bench (14 runs of a calibration with its block simulations), its fault (5 more) and the flow brought the clean-clone run at commit d813cc3 to 46 min 51 s on 8 cores, of which the spec check of signoff/vinull.toml took 2470 s and its faults 309 s. Its CPU time was not measured. The calibration benches' tolerances and 100 ns steps cost most of it. One nominal mismatch run at tt takes 176 s of CPU with them, 104 s without the reltol setting and 44 s with ngspice's defaults (stock build).
+One run of each long bench, single thread, at tt: system 108 s, mismatch about 45 s a sample, supply 26 s (schematic, commit e14f732). ``make test`` at commit cff8d77, with five corners, the extracted core and 40 mismatch samples, took 5 min 0 s on 8 cores (35.7 CPU minutes) with this machine's session build of ngspice, of which the spec check of signoff/vinull.toml took 288 s and the whole of signoff/core.toml under 30 s. ``.ci/run`` in a fresh clone with the stock ngspice build that CI uses took 23 min 24 s on 8 cores (166.8 CPU minutes) at commit f88bd12 and 26 min 13 s (186.9 CPU minutes) at commit 615dd11, so a 2-core machine would need 85 to 95 minutes, close to the 120 minute limit of a CI run. The model bench (14 runs of a calibration with its block simulations), its fault (5 more) and the flow brought the clean-clone run at commit d813cc3 to 46 min 51 s on 8 cores, of which the spec check of signoff/vinull.toml took 2470 s and its faults 309 s. The clean-clone run at commit 10b7b13, the same benches, took 57 min 9 s on 8 cores and 388.6 CPU minutes (spec check 2976 s, faults 417 s), twice the CPU time of commit 615dd11, so CI now needs a machine of about 8 cores to stay well inside 120 minutes. The model bench's transistor calibration, at five corners, eight samples and five corners of its fault, is the new cost. The calibration benches' tolerances and 100 ns steps cost most of it. One nominal mismatch run at tt takes 176 s of CPU with them, 104 s without the reltol setting and 44 s with ngspice's defaults (stock build).
 
 Windows
 -------
