@@ -17,15 +17,18 @@ class BenchError(Exception):
     pass
 
 
-def write_deck(run, name, body, header, netlist):
+def copy_parents(run):
     # vinull.sp names the sar's library under $ROOT, which only signoff's own decks expand
-    parents = []
+    copies = []
     for parent in PARENTS:
         copy = run / Path(parent).name
         copy.write_text((ROOT / parent).read_text().replace("$ROOT", str(ROOT)))
-        parents.append(copy)
-    lines = [f"vinull model bench: {name}", f".include {header}", f".include {netlist}"]
-    lines += [f".include {parent}" for parent in parents]
+        copies.append(copy)
+    return copies
+
+
+def write_deck(run, name, body, includes):
+    lines = [f"vinull model bench: {name}"] + [f".include {path}" for path in includes]
     lines += [(MODEL / body).read_text(), ".end", ""]
     deck = run / f"{name}.sp"
     deck.write_text("\n".join(lines))
@@ -69,9 +72,11 @@ def main():
     if not header or not netlist:
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run under signoff)")
 
+    includes = [header, netlist] + copy_parents(run)
+
     # block simulations
-    blocks = simulate(run, write_deck(run, "blocks", "blocks.cir", header, netlist))
-    chopped = simulate(run, write_deck(run, "chopped", "chopped.cir", header, netlist))
+    blocks = simulate(run, write_deck(run, "blocks", "blocks.cir", includes))
+    chopped = simulate(run, write_deck(run, "chopped", "chopped.cir", includes))
     params = extract.parameters(blocks, chopped)
     params["vdd_v"] = float(os.environ["SIGNOFF_VDD"])
     params["ref_v"] = 0.3
@@ -81,7 +86,7 @@ def main():
 
     # model calibration, then the transistors'
     model = model_code(run, params)
-    calibration = simulate(run, write_deck(run, "calibration", "calibration.cir", header, netlist))
+    calibration = simulate(run, write_deck(run, "calibration", "calibration.cir", includes))
     record = extract.figures(calibration, ("transistor_code", "calibration_done", "out_reset_v"))
     if record["calibration_done"] != 1:
         raise BenchError("the transistors' calibration did not end by 1008 us")

@@ -6,7 +6,6 @@ TRANSFER the folder of make transfer, DOC the folder for the PNGs.
 """
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -15,9 +14,11 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import extract  # noqa: E402
+
 SIZE = (5.0, 3.2)
 DPI = 100
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 def columns(path, count):
@@ -36,16 +37,8 @@ def columns(path, count):
     return scale, [[row[2 * k + 1] for row in rows] for k in range(count)]
 
 
-def figures(path):
-    found = {}
-    for line in Path(path).read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return found
+def figures(path, names):
+    return extract.figures(Path(path).read_text(errors="replace"), names)
 
 
 def finish(figure, axes, label, path):
@@ -98,7 +91,7 @@ def loop(spec, out, label):
 
 def transfer(spec, transfer_folder, out, label):
     rows = [line.split() for line in (transfer_folder / "transfer.txt").read_text().splitlines()[1:]]
-    parameters = figures(transfer_folder / "run" / "spec" / "model" / "tt" / "parameters.txt")
+    parameters = figures(transfer_folder / "run" / "spec" / "model" / "tt" / "parameters.txt", ("trim_step_v",))
     step_v = abs(parameters["trim_step_v"])
     offsets = [float(row[0]) / step_v for row in rows]
     codes = [int(row[1]) for row in rows]
@@ -106,9 +99,8 @@ def transfer(spec, transfer_folder, out, label):
     # transistors: each run's offset at code 64 in its own trim steps
     points = []
     for log in sorted((spec / "model").glob("*/command.log")):
-        found = figures(log)
-        if {"offset_uv", "trim_step_uv", "transistor_code"} <= found.keys():
-            points.append((found["offset_uv"] / abs(found["trim_step_uv"]), found["transistor_code"]))
+        found = figures(log, ("offset_uv", "trim_step_uv", "transistor_code"))
+        points.append((found["offset_uv"] / abs(found["trim_step_uv"]), found["transistor_code"]))
     if not points:
         raise SystemExit("no model bench runs found")
 
@@ -130,10 +122,9 @@ def transfer(spec, transfer_folder, out, label):
 def mismatch(spec, out, label):
     prechop, residual = [], []
     for log in sorted((spec / "mismatch").glob("*sample*/run.log")):
-        found = figures(log)
-        if "prechop_offset_uv" in found and "residual_offset_uv" in found:
-            prechop.append(found["prechop_offset_uv"])
-            residual.append(found["residual_offset_uv"])
+        found = figures(log, ("prechop_offset_uv", "residual_offset_uv"))
+        prechop.append(found["prechop_offset_uv"])
+        residual.append(found["residual_offset_uv"])
     if not prechop:
         raise SystemExit("no mismatch samples found")
     figure, axes = plt.subplots(figsize=SIZE)
