@@ -5,7 +5,7 @@ CROSSINGS := slow,ff_hot_low,ss_hot_low,sf,fs,ss_passives_low,ff_passives_high
 CROSSING_BENCHES := system loop balance bias_loop startup comparator mismatch
 SKEW_CORNERS := tt,fast,$(CROSSINGS)
 
-.PHONY: all rtl layout picture system test margins crossings skew transfer plots clean
+.PHONY: all rtl layout picture system test margins crossings skew solvers transfer plots clean
 
 all: system
 
@@ -61,6 +61,38 @@ skew: rtl $(DESIGN)
 	  cp $(DESIGN) $$copy/build/; \
 	  (cd $$copy && signoff sim $(DESIGN) mismatch --schematic --corner $(SKEW_CORNERS) --samples 0 -j 8 --out build/run) || status=1; \
 	done; \
+	exit $$status
+
+# calibration at two solver settings: the benches' own (ngspice defaults, 1 us step cap) and a
+# tight reference (reltol 1e-4, chgtol 0.1 fC, 100 ns steps); the r13 case (nominal mismatch
+# bench at ff, 1.62 V, 85 C) also without the step cap
+SOLVER_CORNERS := tt,slow,fast,fs,sf
+SOLVER_CROSSINGS := $(SOLVER_CORNERS),ff_hot_low,ss_hot_low,ss_passives_low,ff_passives_high
+CALIBRATION_DECKS := benches/system.sp benches/mismatch.sp
+solvers: rtl layout $(DESIGN)
+	status=0; \
+	for setting in benches reference uncapped; do \
+	  copy=build/solvers/$$setting; rm -rf $$copy; mkdir -p $$copy/tree/build; \
+	  tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $$copy/tree; \
+	  ln -s $(CURDIR)/build/sar $$copy/tree/build/sar; ln -s $(CURDIR)/build/layout $$copy/tree/build/layout; \
+	  cp $(DESIGN) $$copy/tree/build/; \
+	  case $$setting in \
+	    reference) sed -i -e '1a .option reltol=1e-4 chgtol=1e-16' -e 's/^\(tran 20n [0-9]*u 0\) 1u$$/\1 100n/' \
+	      $(addprefix $$copy/tree/,$(CALIBRATION_DECKS));; \
+	    uncapped) sed -i -e 's/^\(tran 20n [0-9]*u\) 0 1u$$/\1/' $(addprefix $$copy/tree/,$(CALIBRATION_DECKS));; \
+	  esac; \
+	  grep -h '^tran\|^.option' $(addprefix $$copy/tree/,$(CALIBRATION_DECKS)) | sed "s/^/$$setting: /"; \
+	  runs=$(CURDIR)/$$copy/runs; \
+	  if [ $$setting = uncapped ]; then \
+	    (cd $$copy/tree && signoff sim $(DESIGN) mismatch --corner ff_hot_low --samples 0 -j 8 --out $$runs/nominal) || status=1; \
+	    continue; \
+	  fi; \
+	  (cd $$copy/tree && signoff sim $(DESIGN) system --corner $(SOLVER_CORNERS) -j 8 --out $$runs/system) || status=1; \
+	  (cd $$copy/tree && signoff sim $(DESIGN) mismatch --corner $(SOLVER_CROSSINGS) --samples 0 -j 8 --out $$runs/nominal) || status=1; \
+	  (cd $$copy/tree && signoff sim $(DESIGN) mismatch --corner tt --samples 5 -j 8 --out $$runs/samples) || status=1; \
+	done; \
+	python3 benches/solvers.py build/solvers/benches/runs build/solvers/reference/runs || status=1; \
+	python3 benches/solvers.py build/solvers/uncapped/runs build/solvers/benches/runs || status=1; \
 	exit $$status
 
 # the model's final code against offset over the whole trim range, with the tt parameters

@@ -22,7 +22,7 @@ xcore inp out ref fold_p fold_n casc_p casc_n c1 c1b c2 c2b f1 f2 calon calonb
 + bias_tail bias_sink vdd 0 core
 xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 fold_p fold_n calon calonb bias_dac vdd 0 trim_dac
 xload casc_p casc_n out1 f1b f2b bias_cascn bias_cascp bias_rep balance load_gate vdd 0 load
-xstage out1 out bias_out calon calonb vdd 0 output_stage
+xstage out1 out bias_out calon calonb 0 vdd 0 output_stage
 xdivider out fb ref 0 feedback
 cload out 0 10p
 

@@ -17,7 +17,7 @@ vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
 
-xamp inp inn ref out chop cal trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd 0 amplifier
+xamp inp inn ref out chop cal 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd 0 amplifier
 xdivider out fb ref 0 feedback
 cload out 0 10p
 

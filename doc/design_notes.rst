@@ -216,11 +216,37 @@ Each loop crosses 0 dB exactly once at every corner, and the beta multiplier's h
 Comparator
 ----------
 
-The comparator reads the sign of out - ref while the amplifier runs open loop in calibration. A static PMOS preamplifier (20/1 pair, NMOS mirror, 2.5 uA at tt from a 0.42/4 tail that cal switches on) and a gain stage built from copies of its mirror drive two equal inverters, whose complementary full-swing outputs are the gates of a PMOS-input StrongARM. The StrongARM evaluates while calclk is low and cal is high, and a NAND SR latch, whose inputs are gated by the evaluate phase, holds the decision through reset until the SAR samples it at the next calclk rising edge. The gates on out never switch, so nothing kicks out, which sits on 10 pF behind 35 to 57 kohm in calibration. The StrongARM's own kick lands on two equal low impedances, so it is common mode, and its pair is either fully on or off at every corner. In each NAND of the SR latch the set input drives the bottom device of the stack, so a rising set input never joins the held output to a discharged stack node (failure 17).
+The comparator reads the sign of out - ref while the amplifier runs open loop in calibration. A static PMOS preamplifier (20/1 pair, NMOS mirror, 2.5 uA at tt from a 0.42/4 tail that cal switches on) and a gain stage built from copies of its mirror drive two equal inverters, whose complementary full-swing outputs are the gates of a PMOS-input StrongARM. The gates on out never switch, so nothing kicks out, which sits on 10 pF behind 35 to 57 kohm in calibration. The StrongARM's own kick lands on two equal low impedances, so it is common mode, and its pair is either fully on or off at every corner. A NAND SR latch, whose set inputs are gated by the evaluate phase, follows the StrongARM. In each NAND the set input drives the bottom device of the stack, so a rising set input never joins the held output to a discharged stack node (failure 17).
 
-The ``comparator`` bench drives out through 56 kohm (the open-loop output resistance of the second stage, 35 kohm at 0.3 V and 51 to 57 kohm at 1 V) with 10 pF and the divider, from source levels computed so that out lands at each intended level, and loads dec with one small inverter. Every ordered pair of out - ref at +0.5 mV, -0.5 mV, out at 3 mV and out at vdd - 3 mV follows once. At the five corners of ``make test`` and the crossings of ``make crossings`` at commit cff8d77 it gave no wrong decision, and hold margins from 49.93 us (slow) to 49.98 us (fast), so dec settles within about 70 ns of the evaluation's start and holds for the rest of the phase.
+The comparator also makes the SAR's clock. One Schmitt trigger buffers calclk, and three delay stages follow it, each an inverter, a res_high_po of width 0.35 um and a MIM capacitor, and a Schmitt trigger, so each keeps the clock's polarity. The sequence of each calibration period is:
 
-The calibration benches (system, mismatch and comparator) set reltol to 1e-4 and chgtol to 0.1 fC and cap the time step at 100 ns, so the transient resolves each logic transition step by step (failure 17). With these settings a system run takes about 100 s against about 60 s with the defaults (four runs side by side on the loaded machine, session build of ngspice, at commit cff8d77).
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - time after the calclk rising edge (E)
+     - what happens
+   * - E
+     - 0
+     - the StrongARM starts evaluating the trial applied one period earlier, and dec settles within about 60 ns
+   * - S
+     - 0.4 to 0.8 us (350 um of resistor, 30 x 30 um of MIM)
+     - sar_clock rises, the SAR samples dec while the StrongARM and the SR latch's set input still drive it, and applies the next trial code
+   * - S + 50 to 100 ns
+     - 
+     - the StrongARM resets and the SR latch holds; the out1 preset opens
+   * - S + 0.6 to 1.2 us
+     - 
+     - the preset closes, and the trial settles for the rest of the period
+   * - E + 50 us
+     - 
+     - calclk falls, which changes nothing in calibration
+
+The StrongARM resets before the preset moves out, so a held decision never follows an input that crosses ref after the SAR's edge (review T2). The preset ties out1 through a small transmission gate (2 um devices) to a level of its own, a copy of the Miller plate's hold that is powered only in calibration. The plate's own hold cannot serve, because it takes Cc's kick from out. With the preset, each trial starts near the level where out crosses ref, whatever the trials before it did, and has about 98 us to settle.
+
+The ``comparator`` bench drives out through 56 kohm (the open-loop output resistance of the second stage, 35 kohm at 0.3 V and 51 to 57 kohm at 1 V) with 10 pF and the divider, from source levels computed so that out lands at each intended level. dec and sar_clock are each loaded with one small inverter, and preset with the output stage's inverter and gate. Every ordered pair of out - ref at +0.5 mV, -0.5 mV, out at 3 mV and out at vdd - 3 mV follows once, each level set 2 us after the evaluating edge, so that every held decision sees the next level before the next evaluation. The bench counts wrong decisions at the SAR's edge, changes of dec between its settling (E + 0.15 us) and the SAR's edge, and held decisions lost before the next evaluation, and prints the margin from the last change of dec to the SAR's edge and the 10 to 90 percent rise of sar_clock, from a second run of the first edge in 10 ps steps.
+
+The ``trial`` bench holds cal high and applies trial codes from sources 0.4 us after each evaluating edge: five trials at code 80 (out at the low rail), then code 64, and in a second copy five at code 48 (out at the high rail), then code 64. A current into fold_p sets the last trial a quarter step (half a unit current of difference between the fold nodes) from its threshold, of the sign opposite to the rail. The threshold comes from two closed-loop operating points of a third copy in amplify mode at code 64, plus twice the half unit's current, which moves from fold_p to fold_n in calibration. A sweep of the open-loop circuit in calibration was tried first, but every point needed gmin stepping, and it took minutes. The bench counts wrong decisions of the last trial. At slow, in a copy of the tree with the preset gates held open, both quarter-step trials still decided correctly, but out crossed ref only 69 and 31 us after the trial began, against 5.2 and 2.0 us with the preset (extracted core, the other blocks as schematics).
 
 Miller plate
 ------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. The reviewers worked concrete cases through it by hand and reported faults that they could show, and a second reading of the plan and the specification added two more cases (S1 and S2). A later review of the netlists and waveforms found R9 to R12, and the plan as changed for them was reviewed again by a reviewer who had no part in it (V1 to V5). The table keeps each case, its severity, the fix taken in the design and the run that covers it. A run marked *later* belongs to work that is not built yet and is listed in ``signoff/pending``.
+The plan was reviewed before any circuit was designed. The reviewers worked concrete cases through it by hand and reported faults that they could show, and a second reading of the plan and the specification added two more cases (S1 and S2). A later review of the netlists and waveforms found R9 to R12, and the plan as changed for them was reviewed again by a reviewer who had no part in it (V1 to V5). A review of the circuit that first signed off found R13 to R19, and the calibration timing changed for them was reviewed by a reviewer who had no part in it (T1 to T5). The table keeps each case, its severity, the fix taken in the design and the run that covers it. A run marked *later* belongs to work that is not built yet and is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,68 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
      - loses the comparator's speed budget at slow
      - The gates now swing from rail to rail, so the pair is fully on or off.
      - ``comparator`` bench hold margin (49.9 us at slow, so the decision comes within 0.1 us of the evaluation's start).
+   * - R13
+     - The calibration's result depended on the time step. The nominal mismatch bench at ff, 1.62 V, 85 C (extracted core) with ngspice's default tolerances and a 1 us step cap ended at code 55 with 1592 uV before chopping, against 63 and 33.3 uV with reltol 1e-4, chgtol 0.1 fC and 100 ns steps. The SAR sampled the SR latch's undriven 4 to 7 fF node at the calclk edge where the StrongARM reset and the DAC switched.
+     - blocks the pre-chop rows at one solver setting; the tight settings doubled CI
+     - The comparator evaluates from the calclk rising edge, and the SAR's clock follows it by an RC delay (0.4 to 0.8 us), so the SAR samples dec while the StrongARM and the SR latch's set input still drive it. The StrongARM resets about 80 ns after the SAR's edge. The calibration benches run at ngspice's defaults with a 1 us step cap.
+     - ``make solvers`` (the same codes at the benches' setting and the tight reference over corners, crossings and 10 samples, and the R13 case without the cap); rows ``decision_flips`` and ``decision_flips_mismatch``.
+   * - R13a
+     - A clean-clone CI run at commit 285dc4b took 157 min and 738 CPU minutes on a loaded 8-core machine, and the system bench and 8 mismatch samples passed signoff's 30-minute limit for one run.
+     - blocks CI
+     - No tight settings, calibration 20 us after the supply ramp, offset windows 100 to 140 us after each mode change, and the step 140 us after calibration.
+     - CPU time of the clean-clone CI run and of each bench (design notes).
+   * - R14
+     - The comparator bench had no SAR timing and looked only before the edge, so it gave 0 wrong decisions at ff, 1.62 V, 85 C, where the whole circuit dropped a held decision.
+     - leaves R13 uncovered
+     - The comparator bench samples dec where the comparator's own SAR clock rises, and counts flips between the decision's settling and that edge and held decisions lost before the next evaluation, with out crossing ref after each edge. The calibration benches count flips over every edge of the search. The hold row of 40 us, which measured the old half-period hold, is replaced by a sampling margin of at least 250 ns.
+     - rows ``comparator_flips``, ``comparator_holds``, ``comparator_sampling``, ``decision_flips``, ``decision_flips_mismatch`` at every corner and sample.
+   * - R15
+     - Failure 20. After several trials at one rail out1 sat about 0.4 V from its decision level with about 1.8 pF on it, and a half-step trial at slow needed 35 to 50 us of the 50 us before evaluation. ``make skew`` at slow with +0.4 mV ended at code 65 with 135.8 uV.
+     - one code of margin on the pre-chop rows
+     - Each trial now has about 99 us, and for about 0.9 us after the SAR's edge a small transmission gate ties out1 to a preset level, a copy of the Miller plate's hold powered only in calibration, so every trial starts near the level where out crosses ref.
+     - ``trial`` bench (rows ``trial_settling`` at every corner and ``trial_settling_low_supply`` at fast with 1.62 V); ``make skew``.
+   * - R16
+     - The SAR was clocked from the bare calclk pin (100 ns edges through 1 kohm), while the hardened clock buffer has Liberty data only up to 1.5 ns and the SDC modelled clk as driven by a buf_2.
+     - integration fault
+     - The SAR is clocked from the comparator's buffered clock, after the calclk Schmitt trigger, the RC delay and two inverters. flow/constraint.sdc sets a 0.5 ns transition on clk.
+     - row ``sar_clock_edge`` (10 to 90 percent rise at most 1.5 ns) at every corner.
+   * - R17
+     - rst_n released inside the recovery window of a calclk edge could leave cal = 1 with probe = 0, a state that never ended, and the SDC launched rst_n from calclk, so the flow added a delay cell on it.
+     - blocks a calibration after a reset
+     - rst_n asserts asynchronously and releases through a two-flop synchronizer, so calibration starts on the third clock edge after release and still lasts 8 periods. rst_n is a false path in the SDC.
+     - ``sar_bench`` (reset released at offsets from -10 us to +10 us around an edge, at the edge itself, and with the synchronizer's first flop forced unknown); ``sar_reset`` after release; the flow's hold repair.
+   * - R18
+     - The nominal circuit ended at code 63 at every corner, so ``model_agreement`` held for models with no parameters at all. The model ran on built-in constants when a plusarg was missing, and the shift's sign was fixed.
+     - the agreement row could not fail at the corners
+     - The model bench can place an offset in series with one pair gate in all of its decks. Two benches with -2 and +2 mV reach codes of at most 56 and at least 72 at tt, slow and fast. The model stops when a parameter is missing, and the shift is extracted with its sign from the half unit's steering currents in both cal states.
+     - rows ``model_agreement_skew_plus`` and ``model_agreement_skew_minus`` with the rows on their codes; ``tests/test_model.py``.
+   * - R19
+     - comparator, clock_driver, sar_buffer, trim_dac, bias and feedback carried no wire loads.
+     - schematic figures not as specified
+     - Estimated wire loads from a floorplan, checked against the core's extraction (design notes, Wire loads).
+     - every bench of ``signoff run``.
+   * - T1
+     - The synchronizer moves calibration two periods later, so the benches' fixed windows would fall inside the search (the pre-chop window in the bit 0 trial, and the model's code read before done).
+     - blocks the pre-chop and agreement rows
+     - calclk's first rising edge at 20 us and rst_n released at 12 us in every calibration deck, so cal rises at about 220 us and falls at about 1020 us.
+     - ``system``, ``mismatch`` and the model bench's calibration deck.
+   * - T2
+     - With evaluation over the whole high phase, a held decision at slow followed out when the preset moved it across ref after the SAR's edge (dec fell 4 ns before the clock fell).
+     - no wrong code, but the hold was not as planned
+     - The StrongARM's evaluation ends about 80 ns after the SAR's edge, before the preset opens.
+     - row ``comparator_holds``.
+   * - T3
+     - The SDC still timed cmp from the falling edge with 1 us of delay, so the flow reported about 49 us of setup slack that no circuit has.
+     - the slack rows could not catch a short SAR clock delay
+     - cmp is constrained from the rising edge, settled 250 ns before it (the ``comparator_sampling`` row) and held 50 ns after it.
+     - rows ``setup_slack_slow``, ``setup_slack_fast``, ``hold_slack_slow`` and ``hold_slack_fast``.
+   * - T4
+     - A preset that opened with the SAR's edge would close the gate for 2 to 3 ns on the last edge, while cal falls and the Miller switch closes.
+     - minor
+     - The preset opens about 80 ns after the SAR's edge, after cal has fallen on the last edge.
+     - ``comparator`` bench (``preset_start_ns``).
+   * - T5
+     - The plan's wording allowed an inverting delay, which would clock the SAR after the falling edge, as in failure 17.
+     - wording
+     - Each delay stage is an inverter, a res_high_po and a MIM capacitor, and a Schmitt trigger, so the polarity is true.
+     - ``comparator`` bench (``sar_delay_ns``).

@@ -8,15 +8,19 @@ set_clock_uncertainty -hold 0.05 [get_clocks calclk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+# clk comes from the comparator's schmitt buffer
+set_input_transition 0.5 [get_ports clk]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs -no_clocks]
 set_load 0.01 [all_outputs]
 
-# cmp is launched by the falling edge, because the comparator's latch evaluates on it
-set_input_delay -clock calclk -clock_fall -max 1000.0 [get_ports cmp]
-set_input_delay -clock calclk -clock_fall -min 0.0 [get_ports cmp]
+# the comparator decides after its evaluating edge, which leads the sar's edge by 0.4 to
+# 0.8 us: cmp settles at least 250 ns before the edge (the comparator row) and changes
+# no earlier than 0.8 us before the next one
+set_input_delay -clock calclk -max [expr {$period - 250.0}] [get_ports cmp]
+set_input_delay -clock calclk -min [expr {$period - 800.0}] [get_ports cmp]
 
-set_input_delay -clock calclk -max 10.0 [get_ports rst_n]
-set_input_delay -clock calclk -min 0.5 [get_ports rst_n]
+# rst_n is asynchronous and reaches only the synchronizer's reset pins
+set_false_path -from [get_ports rst_n]
 
 set_output_delay -clock calclk -max 10.0 [all_outputs]
 set_output_delay -clock calclk -min 0.0 [all_outputs]

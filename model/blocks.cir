@@ -1,7 +1,8 @@
-* amplifier and divider, static: offset and dac currents at three codes, open-loop gain and divider ratio at code 64
+* amplifier and divider, static: offset and dac currents at three codes, open-loop gain and divider ratio at code 64,
+* and the half step's steering currents with cal low and high
 * xamp and xdivider come first, as in vinull, so that a mismatch sample draws the same devices
 
-xamp inp fb ref out chop cal trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd 0 amplifier
+xamp inp fb ref out chop cal 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd 0 amplifier
 xdivider out fb ref 0 feedback
 
 vsupply vdd 0 {vdd}
@@ -29,10 +30,12 @@ set supply = $&high
 
 * code 64
 let out_64_v = v(out) - v(ref)
-let half_a = @m.xamp.xtrim.xph.msky130_fd_pr__pfet_01v8[id]
+let half_p_a = @m.xamp.xtrim.xphp.msky130_fd_pr__pfet_01v8[id]
+let half_n_a = @m.xamp.xtrim.xphn.msky130_fd_pr__pfet_01v8[id]
 let units_a = @m.xamp.xtrim.xpu0.msky130_fd_pr__pfet_01v8[id] + @m.xamp.xtrim.xpu1.msky130_fd_pr__pfet_01v8[id] + @m.xamp.xtrim.xpu2.msky130_fd_pr__pfet_01v8[id] + @m.xamp.xtrim.xpu3.msky130_fd_pr__pfet_01v8[id] + @m.xamp.xtrim.xpu4.msky130_fd_pr__pfet_01v8[id] + @m.xamp.xtrim.xpu5.msky130_fd_pr__pfet_01v8[id] + @m.xamp.xtrim.xpu6.msky130_fd_pr__pfet_01v8[id]
 echo "out_64_v = $&out_64_v"
-echo "half_a = $&half_a"
+echo "half_p_a = $&half_p_a"
+echo "half_n_a = $&half_n_a"
 echo "units_a = $&units_a"
 
 * code 60
@@ -63,4 +66,12 @@ let gain_open = open_gain[0]
 let feedback_ratio = divider[0]
 echo "gain_open = $&gain_open"
 echo "feedback_ratio = $&feedback_ratio"
+
+* cal high at code 64: open loop, out rests at a rail
+alter vcal dc = $supply
+op
+let half_p_cal_a = @m.xamp.xtrim.xphp.msky130_fd_pr__pfet_01v8[id]
+let half_n_cal_a = @m.xamp.xtrim.xphn.msky130_fd_pr__pfet_01v8[id]
+echo "half_p_cal_a = $&half_p_cal_a"
+echo "half_n_cal_a = $&half_n_cal_a"
 .endc

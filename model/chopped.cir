@@ -1,7 +1,7 @@
 * amplifier and divider at code 64, chopped at 100 khz: the offset left after chopping
 * xamp and xdivider come first, as in vinull, so that a mismatch sample draws the same devices
 
-xamp inp fb ref out chop cal trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd 0 amplifier
+xamp inp fb ref out chop cal 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd 0 amplifier
 xdivider out fb ref 0 feedback
 
 vsupply vdd 0 pwl(0 0 10u {vdd})

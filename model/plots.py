@@ -96,9 +96,10 @@ def transfer(spec, transfer_folder, out, label):
     offsets = [float(row[0]) / step_v for row in rows]
     codes = [int(row[1]) for row in rows]
 
-    # transistors: each run's offset at code 64 in its own trim steps
+    # transistors: each run's offset at code 64 in its own trim steps, skewed runs included
     points = []
-    for log in sorted((spec / "model").glob("*/command.log")):
+    benches = ("model", "model_skew_plus", "model_skew_minus")
+    for log in [log for bench in benches for log in sorted((spec / bench).glob("*/command.log"))]:
         found = figures(log, ("offset_uv", "trim_step_uv", "transistor_code"))
         points.append((found["offset_uv"] / abs(found["trim_step_uv"]), found["transistor_code"]))
     if not points:
@@ -108,7 +109,7 @@ def transfer(spec, transfer_folder, out, label):
     for axes in (whole, near):
         axes.step(offsets, codes, where="post", lw=0.9, label="model, tt parameters")
         axes.plot([p[0] for p in points], [p[1] for p in points], "o", ms=3, color="C3",
-                  label="transistors, corners and samples")
+                  label="transistors, corners, samples, skews")
         axes.set_xlabel("offset at code 64 (steps)")
     whole.set_ylabel("final trim code")
     low = min(p[0] for p in points) - 2

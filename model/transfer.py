@@ -12,7 +12,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import extract  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-NAMES = ("gain_open", "feedback_ratio", "offset_v", "trim_step_v", "shift_steps", "residual_v", "vdd_v", "ref_v")
 
 # sixteen points a step, and eight steps past each end of the range
 POINTS_PER_STEP = 16
@@ -27,9 +26,12 @@ def sweep(params, out):
     sources = [ROOT / "model" / "vinull.sv", ROOT / "model" / "calibrate.sv", ROOT / "rtl" / "sar.sv"]
     subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(s) for s in sources], check=True)
     record = out / "transfer.txt"
-    args = [f"+{name}={params[name]:.9e}" for name in NAMES if name != "offset_v"]
+    # offset_v is required, and each point of the sweep replaces it
+    args = [f"+{name}={params[name]:.9e}" for name in extract.PARAMETERS]
     args += [f"+offset_from_v={-span:.9e}", f"+offset_to_v={span:.9e}", f"+points={points}", f"+record={record}"]
-    subprocess.run(["vvp", "-N", str(binary)] + args, check=True, capture_output=True)
+    result = subprocess.run(["vvp", "-N", str(binary)] + args, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SystemExit(f"transfer: the model stopped with {result.returncode}\n{result.stdout}{result.stderr}")
     rows = []
     for line in record.read_text().splitlines()[1:]:
         offset, code, prechop = line.split()
@@ -49,7 +51,7 @@ def ideal_code(params, offset):
 def main():
     run, out = Path(sys.argv[1]), Path(sys.argv[2])
     out.mkdir(parents=True, exist_ok=True)
-    params = extract.figures((run / "parameters.txt").read_text(), NAMES)
+    params = extract.read_parameters((run / "parameters.txt").read_text())
     rows = sweep(params, out)
     step = abs(params["trim_step_v"])
 

@@ -1,3 +1,5 @@
+`timescale 1us / 1ns
+
 // real-number model of vinull: voltages in volts, times from calclk
 module vinull_model (
   // parameters, from block simulations at one corner
@@ -26,9 +28,13 @@ module vinull_model (
   real open_out_v;
   real closed_out_v;
   logic decision;
+  logic sar_clock;
+
+  // the sar runs on a copy of calclk delayed by 0.5 us, after the comparator has evaluated
+  assign #0.5 sar_clock = calclk;
 
   sar search (
-    .clk   (calclk),
+    .clk   (sar_clock),
     .rst_n (rst_n),
     .cmp   (decision),
     .trim  (trim),
@@ -53,9 +59,9 @@ module vinull_model (
 
   always @* out_v = cal ? open_out_v : closed_out_v;
 
-  // comparator: evaluates on the falling calclk edge in calibration, holds otherwise
+  // comparator: evaluates on the rising calclk edge in calibration, holds otherwise
   initial decision = 1'b0;
-  always @(negedge calclk)
+  always @(posedge calclk)
     if (cal)
       decision <= out_v > ref_v;
 

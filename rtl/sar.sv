@@ -7,11 +7,25 @@ module sar (
   output logic       done
 );
 
-  // probe[7] marks the settling period, probe[k] puts trim bit k on trial
-  logic [7:0] probe;
+  // reset synchronizer
+  logic sync_first;
+  logic sync_second;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      sync_first  <= 1'b0;
+      sync_second <= 1'b0;
+    end else begin
+      sync_first  <= 1'b1;
+      sync_second <= sync_first;
+    end
+  end
+
+  // probe[7] marks the settling period, probe[k] puts trim bit k on trial
+  logic [7:0] probe;
+
+  always_ff @(posedge clk or negedge sync_second) begin
+    if (!sync_second) begin
       trim  <= 7'd64;
       probe <= 8'd0;
       cal   <= 1'b0;

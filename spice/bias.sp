@@ -33,4 +33,15 @@ xsink bias_sink pgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 p
 xcascn bias_cascn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrep bias_rep pgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
+* wire loads
+cwpg pgate vss 50f
+cwng ngate vss 35f
+cwta bias_tail vss 5f
+cwsi bias_sink vss 23f
+cwcn bias_cascn vss 22f
+cwcp bias_cascp vss 22f
+cwre bias_rep vss 22f
+cwou bias_out vss 12f
+cwda bias_dac vss 32f
+
 .ends bias

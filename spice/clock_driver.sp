@@ -111,4 +111,18 @@ xconn calon cal_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=
 xcobp calonb cal vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcobn calonb cal vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* wire loads
+cwc1 c1 vss 3f
+cwc1b c1b vss 3f
+cwc2 c2 vss 3f
+cwc2b c2b vss 3f
+cwf1 f1 vss 31f
+cwf2 f2 vss 31f
+cwf1b f1b vss 34f
+cwf2b f2b vss 34f
+cwcon calon vss 48f
+cwcob calonb vss 48f
+cwph1 phase1 vss 8f
+cwph2 phase2 vss 8f
+
 .ends clock_driver

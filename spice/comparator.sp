@@ -1,4 +1,4 @@
-.subckt comparator out ref calclk cal dec vdd vss
+.subckt comparator out ref calclk cal dec sar_clock preset vdd vss
 
 * calclk schmitt trigger, inverting
 xsp1 schmitt_p calclk vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -8,13 +8,21 @@ xsn2 clock_n calclk schmitt_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.121
 xsn1 schmitt_n calclk vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsn3 schmitt_n clock_n vdd vss sky130_fd_pr__nfet_01v8 l=0.3 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak feedback, narrow hysteresis
 
-* evaluate while calclk is low and cal is high
+* buffered clock, also the start of the sar's clock chain
+xkp clock clock_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xkn clock clock_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* evaluate from the rising calclk edge until just after the sar's edge, with cal high
+* the sar samples dec while the strongarm still drives it, and the strongarm resets before
+* the out1 preset moves out, so a held decision never follows a later input
 xcp cal_n cal vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcn cal_n cal vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xqp1 reset_request clock_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xqp1 reset_request clock vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xqp2 reset_request cal vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xqn1 reset_request clock_n request_mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xqn2 request_mid cal vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xqp3 reset_request early_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xqn1 reset_request clock request_mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xqn2 request_mid cal request_low vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xqn3 request_low early_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xep evaluate reset_request vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xen evaluate reset_request vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrp reset evaluate vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives tail and reset switches
@@ -95,4 +103,65 @@ xhbn2 decision_n_mid won_below_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 a
 xdp dec decision_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xdn dec decision_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* sar clock, 0.4 to 0.8 us after the evaluation starts
+xsar_delay clock sar_clock_delayed vdd vss comparator_delay length=350 side=30
+xsbp sar_clock_b sar_clock_delayed vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xsbn sar_clock_b sar_clock_delayed vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xscp sar_clock sar_clock_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ sharp edge into the sar's clock tree
+xscn sar_clock sar_clock_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* end of evaluation and out1 preset window, from about 80 ns to 1 us after the sar's edge
+* it opens after the edge, so dec holds through the sampling and a falling cal
+* closes it before it opens on the last edge
+xearly_delay sar_clock early vdd vss comparator_delay length=100 side=20
+xeip early_n early vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xein early_n early vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlate_delay early late vdd vss comparator_delay length=500 side=30
+xlip late_n late vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlin late_n late vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwp1 preset_n cal vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwp2 preset_n early vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwp3 preset_n late_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwn1 preset_n cal window_mid1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xwn2 window_mid1 early window_mid2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xwn3 window_mid2 late_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xpop preset preset_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xpon preset preset_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* wire loads, from the floorplan estimate in the design notes
+cwref ref vss 10f
+cwck clock vss 10f
+cwev evaluate vss 5f
+cwrs reset vss 10f
+cwab above vss 5f
+cwbe below vss 5f
+cwal above_level vss 5f
+cwda drain_above vss 3f
+cwdb drain_below vss 3f
+cwla latch_above vss 3f
+cwlb latch_below vss 3f
+cwde decision vss 3f
+cwdn decision_n vss 3f
+cwdec dec vss 7f
+cwsc sar_clock vss 15f
+cwps preset vss 38f
+
 .ends comparator
+
+* rc delay with a schmitt trigger, true polarity
+* res_high_po of w 0.35 (about 1 kohm per um) into a mim plate of side x side
+* the ramp crosses the trigger slowly, so the hysteresis must be wide: with the narrow one of
+* the calclk trigger a step across the threshold left it half switched, and it clocked the sar twice
+.subckt comparator_delay input output vdd vss length=250 side=30
+xdp drive input vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdn drive input vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr drive ramp vss sky130_fd_pr__res_high_po w=0.35 l={length}
+xc ramp vss sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+xsp1 schmitt_p ramp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsp2 output ramp schmitt_p vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsp3 schmitt_p output vss vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ strong feedback, wide hysteresis
+xsn2 output ramp schmitt_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn1 schmitt_n ramp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn3 schmitt_n output vdd vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ strong feedback, wide hysteresis
+cwr ramp vss 5f
+.ends comparator_delay

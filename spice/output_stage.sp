@@ -1,4 +1,4 @@
-.subckt output_stage out1 out bias_out calon calonb vdd vss
+.subckt output_stage out1 out bias_out calon calonb preset vdd vss
 
 * current source: 15 fingers of the 10 uA diode, 150 uA
 xpod bias_out bias_out vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -26,6 +26,19 @@ xnhr hold_ref hold_ref vss vss sky130_fd_pr__nfet_01v8 w=2.67 l=1 ad=0.77 as=0.7
 xnhf vdd hold_gate hold vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xnhd hold hold vss vss sky130_fd_pr__nfet_01v8 w=2.67 l=1 ad=0.77 as=0.77 pd=5.92 ps=5.92
 
+* trial preset: out1 starts each calibration trial from the level where out crosses ref,
+* so a trial after a run at one rail does not first have to slew out1 back through the
+* triode gate capacitance of xno. a level of its own, because the plate's hold takes cc's kick from out.
+xpsi preset_b preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnsi preset_b preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnps out1 preset preset_level vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpps out1 preset_b preset_level vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* preset level, a copy of the hold, powered in calibration only
+xppe preset_supply calonb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnpf preset_supply hold_gate preset_level vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnpd preset_level preset_level vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.5 times the hold's width: with the hold's, the level sat 11 to 19 mv above out1's balance at nine corners
+
 * miller branch: 30 pF for a 2 MHz gbw, rz above 1/gm2 to pull the zero left
 xcc1 plate miller sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
 xcc2 plate miller sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
@@ -34,5 +47,7 @@ xrz miller out vss sky130_fd_pr__res_high_po w=2.85 l=4
 * wire loads
 cwml miller vss 20f
 cwpl plate vss 20f
+cwpr preset_level vss 10f
+cwout out vss 50f
 
 .ends output_stage

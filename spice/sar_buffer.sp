@@ -55,4 +55,15 @@ xmn1_done doneb done_d vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 a
 xmp2_done done doneb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn2_done done doneb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* wire loads
+cwt0 trim0 vss 23f
+cwt1 trim1 vss 23f
+cwt2 trim2 vss 23f
+cwt3 trim3 vss 23f
+cwt4 trim4 vss 23f
+cwt5 trim5 vss 23f
+cwt6 trim6 vss 23f
+cwcal cal vss 30f
+cwdn done vss 5f
+
 .ends sar_buffer
