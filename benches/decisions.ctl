@@ -23,6 +23,8 @@ let clocked = (v(xdut.sar_clock) gt 0.9)*(time gt 11u)
 let last = length(clocked) - 1
 let before = last - 1
 let rises = (clocked[1,$&last] - clocked[0,$&before]) gt 0
-let extra_clock_edges = abs(mean(rises)*length(rises) - clock_edges)
+* the sum as mean times length leaves a rounding residue
+let extra = abs(mean(rises)*length(rises) - clock_edges)
+let extra_clock_edges = (extra gt 0.5)*extra
 echo "extra_clock_edges = $&extra_clock_edges"
 .endc

@@ -152,6 +152,277 @@ The pair is two abutted rows of 22 fingers of 50/1, each with a dummy finger at 
 
 The schematic had estimated 20 fF on each gate and 30 fF on each fold node and on the common node, so the drawn wiring is several times heavier. The loop figures barely moved. In the same configuration the extracted core gives a DC gain of 119.62, 119.25 and 117.12 dB at tt, slow and fast. The ``loop`` bench of signoff/vinull.toml with the extracted core gives 88.17, 92.31 and 86.32 deg of phase margin at 1.810, 1.323 and 2.546 MHz, and with ``--schematic`` at tt it gives 88.46 deg at 1.813 MHz. ``layout/picture.py`` draws ``doc/core_layout.png`` from the built GDS.
 
+Wire loads
+----------
+
+Every block simulated as a schematic carries its estimated wiring as capacitors to vss under ``* wire loads`` at the end of its subcircuit. A net that runs between blocks is loaded in the block that drives it, with one capacitor for the whole run to all of its consumers. Nets inside a block get a few fF or nothing, except the gate networks of wide or many-fingered devices, which are scaled from the extracted core. The core itself is extracted and carries no estimate, so a run ends at the core's pin, and the core's own straps come from its extraction.
+
+The runs are measured on the floorplan below, Manhattan, with 10 um channels between blocks. Metal 2 runs horizontally and metal 3 vertically, as in the core. Positions are the lower left corners of the blocks in um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - x, y
+     - size (um)
+     - placement
+   * - SAR
+     - 0, 0
+     - 80 x 80
+     - turned so that its input pins (cmp, clk, rst_n) face the comparator
+   * - sar_buffer
+     - 84, 0
+     - 24 x 60
+     - between the SAR and the trim DAC, on the bottom edge with the trim and done pins
+   * - comparator
+     - 0, 84
+     - 56 x 90
+     - above the SAR
+   * - clock_driver
+     - 76, 100
+     - 40 x 30
+     - left of CH1, level with its clock straps
+   * - feedback
+     - 60, 134
+     - 50 x 50
+     - above the clock driver, fb close to the inn strap of CH1
+   * - core
+     - 120, 70
+     - 76 x 126
+     - as drawn, 9352.6 um2
+   * - trim_dac
+     - 122, 0
+     - 140 x 60
+     - under the core, its bit cells in a row under the fold trunks
+   * - bias
+     - 122, 206
+     - 74 x 60
+     - above the core
+   * - load
+     - 206, 80
+     - 70 x 60
+     - right of the core, CH3 near its lower edge
+   * - output_stage
+     - 206, 150
+     - 70 x 46
+     - above the load
+   * - Cc
+     - 286, 16
+     - 87 x 180
+     - two plates of 86.6 x 86.6 um at the right edge
+
+The IP is 373 x 266 um (0.099 mm2), of which the blocks take 0.062 mm2.
+
+The per-length figure is 0.15 fF/um. The kit's area and fringe capacitances to substrate (Magic tech file of sky130A, extract style ngspice) give 0.081 fF/um for a metal 2 line of 0.3 um and 0.087 fF/um for a metal 3 line of 0.4 um, the widths of the core's straps, and Magic extracts exactly these for an isolated 100 um line. A line in the middle of a bus at minimum pitch extracts at 0.139 fF/um on metal 2 (0.5 um space) and 0.161 fF/um on metal 3 (0.6 um space), most of it to its neighbours. The runs between blocks are bundled, so the bus figure is used, lumped to vss.
+
+The core's extraction checks the figure. Per net, its layer areas and perimeters give the drawn metal 2 and metal 3, and its wiring capacitance gives the total.
+
+.. list-table::
+   :header-rows: 1
+
+   * - core net
+     - metal 2, metal 3 (um)
+     - kit figure, metal only (fF)
+     - extracted (fF)
+     - extracted per um (fF)
+   * - inp, inn
+     - 61.6, 26.2
+     - 7.4
+     - 16.8, 17.2
+     - 0.19
+   * - c1, c1b, c2, c2b
+     - 20.8, 0
+     - 1.7
+     - 7.3 to 7.4
+     - 0.35
+   * - calon, calonb
+     - 20.8, 0
+     - 1.7
+     - 4.4
+     - 0.21
+
+At 0.15 fF/um the c1 strap accounts for 3.1 fF, and its four gates for the other 4.2 fF, so each gate that a run ends on adds 1 fF (via stack, metal 1 stub and poly head). The estimate adds that for every gate, and 1 fF for every small drain.
+
+The gate networks follow the same extraction. The core's bias_tail, nine fingers of 40/1 with no metal 2 or 3, has 51.5 fF, 0.14 fF per um of gate width. That gives pgate 50 fF and ngate 35 fF in the bias block. The core's bias_sink, 28 fingers of 7.7/4 with their straps, has 95.7 fF, 3.4 fF a finger, which puts about 500 fF on the 161 unit fingers of the trim DAC, against some 20 pF of their gate capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - from
+     - to
+     - length (um)
+     - layer
+     - capacitance (fF)
+     - in
+   * - c1, c1b, c2, c2b
+     - clock_driver
+     - CH1 straps
+     - 20
+     - metal 2
+     - 3 each
+     - clock_driver
+   * - f1, f2
+     - clock_driver
+     - CH2 straps, through the channel under the core
+     - 205
+     - metal 2, 3
+     - 31 each
+     - clock_driver
+   * - f1b, f2b
+     - clock_driver
+     - CH3 in the load, 2 gates
+     - 210
+     - metal 2, 3
+     - 34 each
+     - clock_driver
+   * - calon, calonb
+     - clock_driver
+     - CH1 straps, half-step switch, output stage (3 gates)
+     - 290
+     - metal 2, 3
+     - 48 each
+     - clock_driver
+   * - phase1, phase2
+     - clock_driver
+     - 8 gates inside the block
+     - 30
+     - metal 1, 2
+     - 8 each
+     - clock_driver
+   * - trim0 to trim6
+     - sar_buffer
+     - bit cells (3 gates), trim pins
+     - 130 on average
+     - metal 2, 3
+     - 23 each
+     - sar_buffer
+   * - cal
+     - sar_buffer
+     - clock_driver, comparator (8 gates)
+     - 150
+     - metal 2, 3
+     - 30
+     - sar_buffer
+   * - done
+     - sar_buffer
+     - done pin
+     - 30
+     - metal 2
+     - 5
+     - sar_buffer
+   * - fold_p, fold_n
+     - steering switches (8 drains)
+     - fold trunks of the core
+     - 70
+     - metal 2, 3
+     - 18 each
+     - trim_dac
+   * - bias_dac
+     - unit fingers
+     - reference diode
+     - 
+     - poly, metal 1
+     - 500
+     - trim_dac
+   * - bias_dac
+     - bias
+     - trim_dac
+     - 215
+     - metal 2, 3
+     - 32
+     - bias
+   * - bias_tail
+     - bias
+     - tail diode of the core
+     - 30
+     - metal 3
+     - 5
+     - bias
+   * - bias_sink
+     - bias
+     - sink gates of the core
+     - 155
+     - metal 2, 3
+     - 23
+     - bias
+   * - bias_cascn, bias_cascp, bias_rep
+     - bias
+     - load
+     - 145
+     - metal 2, 3
+     - 22 each
+     - bias
+   * - bias_out
+     - bias
+     - output stage
+     - 80
+     - metal 2, 3
+     - 12
+     - bias
+   * - pgate, ngate
+     - bias
+     - gates inside the block
+     - 
+     - poly, metal 1, 2
+     - 50, 35
+     - bias
+   * - fb
+     - feedback
+     - inn strap of CH1
+     - 60
+     - metal 2, 3
+     - 9
+     - feedback
+   * - dec
+     - comparator
+     - cmp pin of the SAR, 15 um inside it to a 2.2 fF buffer
+     - 20
+     - metal 2, 3
+     - 7
+     - comparator
+   * - sar_clock
+     - comparator
+     - clk pin of the SAR, 40 um inside it to the 7.4 fF clkbuf_16
+     - 20
+     - metal 2, 3
+     - 15
+     - comparator
+   * - clock
+     - comparator
+     - reset logic and the SAR clock's delay, inside the block
+     - 40
+     - metal 1, 2
+     - 10
+     - comparator
+   * - preset
+     - comparator
+     - output stage (3 gates), over the core
+     - 230
+     - metal 2, 3
+     - 38
+     - comparator
+   * - out
+     - output stage
+     - comparator, divider, out pin
+     - 325
+     - metal 2, 3
+     - 50
+     - output_stage
+   * - ref
+     - ref pin
+     - comparator, divider, CH1
+     - 195
+     - metal 2, 3
+     - 29
+     - 
+
+ref has no driver inside the IP, so its run is a load on the source outside, and the comparator keeps only its own branch (10 fF). The runs inside the SAR come from its routed DEF, and the input capacitances from the typical Liberty of sky130_fd_sc_hd, because the d_cosim bridges present no load.
+
+The clock driver sits beside CH1, so the c lines are short, and the f lines leave it downwards and never cross fb. The c lines cross fb once each on their way to CH1. f1 and f1b have nearly equal runs, so CH2 and CH3 keep switching together.
+
+Every whole-circuit figure of the CI run at commit ac2a3dc includes these loads.
+
 Loops
 -----
 
@@ -230,12 +501,12 @@ The comparator also makes the SAR's clock. One Schmitt trigger buffers calclk, a
      - 0
      - the StrongARM starts evaluating the trial applied one period earlier, and dec settles within about 60 ns
    * - S
-     - 0.4 to 0.8 us (350 um of resistor, 30 x 30 um of MIM)
+     - 0.5 to 1 us (350 um of resistor, 30 x 30 um of MIM)
      - sar_clock rises, the SAR samples dec while the StrongARM and the SR latch's set input still drive it, and applies the next trial code
-   * - S + 50 to 100 ns
+   * - S + 70 to 150 ns
      - 
      - the StrongARM resets and the SR latch holds; the out1 preset opens
-   * - S + 0.6 to 1.2 us
+   * - S + 0.8 to 1.5 us
      - 
      - the preset closes, and the trial settles for the rest of the period
    * - E + 50 us
@@ -274,10 +545,12 @@ Model
 ``model/vinull.sv`` is a real-number model of the whole circuit, and ``rtl/sar.sv`` runs inside it unchanged. With V_os the input offset at code 64 with the choppers held, s the change of that offset for one code up, h the shift of the calibration mode in codes, A0 the open-loop gain and beta the divider ratio:
 
 - the pre-chop offset at code c is V_pre = V_os + s (c - 64);
-- in calibration the amplifier runs open loop with its gates on ref, so out = ref + A0 (V_pre - s h), within the rails, and the comparator keeps the bit when out is above ref at the falling calclk edge;
+- in calibration the amplifier runs open loop with its gates on ref, so out = ref + A0 (V_pre - s h), within the rails, and the comparator keeps the bit when out is above ref at the rising calclk edge; the SAR inside the model runs on calclk delayed by 0.5 us, as the transistors' SAR runs on the comparator's delayed clock;
 - in amplify mode out = ref + G (inp - ref + V_x), within the rails, with G = A0 / (1 + A0 beta) and V_x the pre-chop offset with the choppers held or the residual V_res while chopping.
 
-The model has no settling. Each trial's decision is the sign of the static open-loop output.
+The model has no settling. Each trial's decision is the sign of the static open-loop output. ``model/calibrate.sv`` stops when any of its eight parameters is missing, misspelled or not a number, and ``model/extract.py`` refuses a missing or unknown parameter name (``tests/test_calibrate.py``, ``tests/test_extract.py``).
+
+The model bench takes ``--skew=VALUE``, which places a voltage source in series with the gates of the fold_p side's 20 pair fingers in its copy of the extracted core, used by the block decks and the calibration deck alike, and stops unless exactly 20 fingers moved (``tests/test_bench.py``). The benches ``model_skew_plus`` and ``model_skew_minus`` run it with +2 and -2 mV at tt, slow and fast, where rows hold the transistors' codes at 72 or above and 56 or below, so that the agreement is tried where the search travels (review R18). A shift of the wrong sign moves the model's code by only one or two codes in these runs, so the extraction's tests, not the agreement rows, catch a sign error.
 
 The model bench (``model``, ``model/bench.py``) takes each parameter from block simulations that it runs itself at the corner or sample it is given, then runs the model's calibration in Icarus and the transistors' own calibration, and prints both codes and ``code_error_lsb``. ``model/extract.py`` turns the block records into parameters.
 
@@ -295,7 +568,7 @@ The model bench (``model``, ``model/bench.py``) takes each parameter from block 
    * - s
      - operating points at codes 60 and 68, the difference over 8 codes, over G
    * - h
-     - drain current of the half unit at code 64 over the mean unit current of the seven groups
+     - operating points at code 64 with cal low and with cal high: the change of the half unit's steering current difference (fold_p less fold_n) between them, over twice the mean unit current of the seven groups, with its sign
    * - V_res
      - 170 us at code 64 chopped at 100 kHz, mean of out - ref from 130 to 170 us, over G
 
@@ -379,11 +652,13 @@ The model's DAC is ideal, so the record shows the search and the range, not the 
 SAR logic and flow
 ------------------
 
-``rtl/sar_bench.sv`` runs the SAR inside the model with s = -170 uV and h = 0.5 over 261 cases: code 64, offsets beyond both ends of the range (codes 0 and 127), a quarter step either side of each of the 127 thresholds (every carry among them), and two resets in the middle of a search, one followed by a new offset. The expected code comes from the equations, not from the SAR, and a case whose decisions lie within 0.1 step of a threshold stops the bench. After every calclk edge it checks the trial code, cal and done, and over each whole search cal's rise on the first edge after release, its 800 us high time and a single rise of done. It gives 0 failures. With the planted fault ``tests/faults/sar_early_done.patch`` (the search ends on probe[1], so cal falls one period early and bit 0 is never decided) it gives 1303.
+rst_n asserts asynchronously and releases through a two-flop synchronizer clocked by the SAR's clock, and the search flops are reset by the synchronizer's output, so they leave reset just after a clock edge. Calibration starts on the third clock edge after rst_n rises. Released asynchronously, a release inside the recovery window of an edge could let cal capture 1 while probe[7] stayed in reset, a state that never ended (review R17).
 
-``rtl/sar_reset.sv`` holds rst_n low from time zero in Icarus and counts trim, cal and done bits that are X or Z at time zero and after each of 8 clock edges: 0. rst_n is driven low by a nonblocking assignment at time zero, because a declaration initializer makes no event and the asynchronous reset would then wait for the first clock edge. In copies of the SAR without the reset value of trim, cal or done the test counted 63, 9 and 9 unknown outputs.
+``rtl/sar_bench.sv`` runs the SAR inside the model with s = -170 uV and h = 0.5 over 272 cases: code 64, offsets beyond both ends of the range (codes 0 and 127), a quarter step either side of each of the 127 thresholds (every carry among them), two resets in the middle of a search, one followed by a new offset, and 11 reset releases at -10 us, -1 us, -1 ns, 0 (before and after the flops of that time step), +1 ns, +1 us, +10 us and mid-period around an edge, two of them with the synchronizer's first flop forced unknown for 10 us and then settling to either value. The expected code comes from the equations, not from the SAR, and a case whose decisions lie within 0.1 step of a threshold stops the bench. After every clock edge it checks the trial code, cal and done, and over each whole search cal's rise on the third edge after release (either of two edges within 2 ns of the release), its 800 us high time and a single rise of done. A monitor 25 us after every edge fails on an unknown search state or on cal high with no probe bit. It gives 0 failures. With the planted fault ``tests/faults/sar_early_done.patch`` (the search ends on probe[1], so cal falls one period early and bit 0 is never decided) it gives 1349.
 
-``flow/harden.sh`` hardens ``rtl/sar.sv`` with the stock OpenROAD flow for sky130hd on an 80 x 80 um die (60 x 60 um core, placement density 0.5). ``flow/config.mk`` gives the flow CORNERS = slow fast with sky130_fd_sc_hd__ss_n40C_1v60 and sky130_fd_sc_hd__ff_100C_1v95, the views nearest to the slow and fast corners, and a hold margin of 0.1 ns. ``flow/constraint.sdc`` sets the 10 kHz calclk with a 5% derate (early 0.95, late 1.05) and constrains cmp from the falling edge, where the comparator decides. The violation count is the detailed router's own (5_2_route.json). The slacks are read from the flow's final database, netlist constraints and parasitics with one corner's Liberty loaded at a time, rather than from its final report, which times both corners in one session. In the CI run at commit d813cc3 the flow's own worst hold slack over both corners (0.268 ns, from its final report) lay within 7 ps of the fast-corner figure (0.274 ns). The hardened SAR has 130 instances (fill and taps included) with 968 um2 of cell area. The flow extracts one nominal RC corner, which serves both corners.
+``rtl/sar_reset.sv`` holds rst_n low from time zero in Icarus and counts trim, cal and done bits that are X or Z at time zero and after each of 8 clock edges, then releases rst_n and counts them after 8 more edges: 0. A copy of the SAR whose synchronizer flops have no reset gave 162. rst_n is driven low by a nonblocking assignment at time zero, because a declaration initializer makes no event and the asynchronous reset would then wait for the first clock edge. In copies of the SAR without the reset value of trim, cal or done, before the synchronizer, the test counted 63, 9 and 9 unknown outputs.
+
+``flow/harden.sh`` hardens ``rtl/sar.sv`` with the stock OpenROAD flow for sky130hd on an 80 x 80 um die (60 x 60 um core, placement density 0.5). ``flow/config.mk`` gives the flow CORNERS = slow fast with sky130_fd_sc_hd__ss_n40C_1v60 and sky130_fd_sc_hd__ff_100C_1v95, the views nearest to the slow and fast corners, and a hold margin of 0.1 ns. ``flow/constraint.sdc`` sets the 10 kHz calclk with a 5% derate (early 0.95, late 1.05) and a 0.5 ns transition on clk, which the comparator's buffer drives (0.10 to 0.21 ns at the five corners, row ``sar_clock_edge``). cmp is constrained from the rising edge: it settles at least 250 ns before it (the row ``comparator_sampling``) and changes no earlier than 1 us before the next one. rst_n is a false path, since it reaches only the synchronizer's reset pins. The violation count is the detailed router's own (5_2_route.json). The slacks are read from the flow's final database, netlist constraints and parasitics with one corner's Liberty loaded at a time, rather than from its final report, which times both corners in one session. In the CI run at commit d813cc3 the flow's own worst hold slack over both corners (0.268 ns, from its final report) lay within 7 ps of the fast-corner figure (0.274 ns). The hardened SAR has 130 instances (fill and taps included) with 968 um2 of cell area. The flow extracts one nominal RC corner, which serves both corners.
 
 From the clean-clone CI run at commit d813cc3:
 
@@ -733,4 +1008,6 @@ Failures and fixes
 17. **Held decisions flipped at clock edges.** In the system bench at fs a resolved decision flipped as calclk rose, one of 40 mismatch samples ended at code 31 with 6.4 mV, and in the crossings the nominal circuit at ff, 1.62 V, 85 C ended at codes from 31 to 62 as the comparator and settings changed. In the comparator bench single decisions flipped at one corner or another as the integration settings changed. Each flip came inside one long time step across a logic transition, typically while the calclk Schmitt trigger switched (calclk near 0.87 V at ff, 1.62 V, 85 C, before the StrongARM's reset began at 1.05 V), and a resolved StrongARM or a held SR latch ended the step in its other state with nothing driving it. A rising set input drove the top device of its NAND stack, which can join the held output to the discharged middle node, so the set inputs now drive the bottom devices, which removed the flip in the 40-sample run. The other flips remained until the calibration benches set reltol to 1e-4 and chgtol to 0.1 fC (a small gate switches a few fC, under the default 10 fC) and capped the step at 100 ns. Gear integration, a tighter trtol, a decision window, a capacitor hold after the SR latch and bleeders on the StrongARM's drains were tried on the way and dropped, because each only moved the flips to other corners.
 18. **StrongARM gates on unequal impedances.** A StrongARM fed from the preamplifier's high-impedance output and its diode node turned its own kickback into a difference that reached the size of a 0.5 mV input, and at slow its pair sat below threshold at the diode level (0.72 V), so decisions took 0.2 to 1.3 us. Two equal inverters now drive its gates from rail to rail.
 19. **Calibration at fs ended at code 64 with -147 uV before chopping.** The half unit was one 1.25/8 finger, which carried 0.87 of a unit at tt and 0.90 at fs because of the narrow-width threshold shift, so the shift between the modes was nearly a whole step. A DC sweep of a test current out of fold_p in both modes at fs showed the modes 57.5 nA apart, exactly twice the half unit's current. The half unit is now two 2.5/8 unit fingers in series (0.55 of a unit at tt and fs), and the nominal mismatch bench at fs ends at code 63 with 11.5 uV.
-20. **Slow trial after a run of drops (open).** In calibration the Miller branch is open, so stage 1 drives out1 as a bare high-impedance node. With out at the low rail for several trials, out1 sits near the top of its range, and a trial worth half a step (about 35 nA of net current at slow) takes longer than the 50 us before evaluation to bring out back through ref, so the search can end one code low (``make skew``, slow, +0.4 mV). The pre-chop rows are still met, because one code is under 0.2 mV. The fix planned is to reset out1 to the hold level at the start of each trial, which needs a trial pulse from calclk in the output stage and a review of that change. The model bench shows the same settling: in 2 of the 8 mismatch samples of ``model_agreement_mismatch`` the transistors end one code below the model, within the row's 1 LSB (Model, above). No row fails on it, so it is kept here and in the review table rather than in ``signoff/pending``.
+20. **Slow trial after a run of drops.** In calibration the Miller branch is open, so stage 1 drives out1 as a bare high-impedance node. With out at the low rail for several trials, out1 sat near the top of its range, and a trial worth half a step (about 35 nA of net current at slow) took longer than the 50 us before evaluation to bring out back through ref, so the search could end one code low (``make skew``, slow, +0.4 mV, code 65 with 135.8 uV), and 2 of the 8 samples of ``model_agreement_mismatch`` ended one code below the model. Each trial now has about 99 us, and out1 is preset near its decision level at the start of each trial (Comparator, above). The ``trial`` bench shows a quarter-step trial after five trials at the other rail deciding correctly at every corner.
+21. **Calibration that depended on the solver's step.** The SAR sampled the SR latch's held, undriven node at the calclk edge where the StrongARM reset and the DAC switched, and with ngspice's defaults and a 1 us step cap the nominal circuit at ff, 1.62 V, 85 C ended at code 55 with 1592 uV before chopping. The tight settings that hid it (reltol 1e-4, chgtol 0.1 fC, 100 ns steps) cost about four times the CPU. The comparator now evaluates from the rising edge and the SAR samples 0.5 to 1 us later, while the StrongARM drives dec, and the benches run at the defaults with a 1 us cap (Solver settings, below).
+22. **Two SAR clock edges from one calclk edge.** The first cut of the SAR clock's delay used the narrow-hysteresis Schmitt trigger of the calclk input after its RC ramp. In mismatch samples 7 and 8 of the model bench at tt and 1.62 V, one step across the trigger's threshold left it half switched, and sar_clock rose at 120.43 and again at 120.59 us, so the synchronizer released one period early and the search started on the second edge. The ramp crosses the threshold slowly, so the delay stages' Schmitt triggers now have strong feedback (0.84/0.15 devices) and a wide hysteresis, and the same sample gives one edge per calclk edge. The calibration benches count the SAR clock's edges against the calclk edges (rows ``sar_clock_edges``, ``sar_clock_edges_mismatch`` and ``model_sar_clock_edges``).

@@ -115,7 +115,7 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
    * - R13
      - The calibration's result depended on the time step. The nominal mismatch bench at ff, 1.62 V, 85 C (extracted core) with ngspice's default tolerances and a 1 us step cap ended at code 55 with 1592 uV before chopping, against 63 and 33.3 uV with reltol 1e-4, chgtol 0.1 fC and 100 ns steps. The SAR sampled the SR latch's undriven 4 to 7 fF node at the calclk edge where the StrongARM reset and the DAC switched.
      - blocks the pre-chop rows at one solver setting; the tight settings doubled CI
-     - The comparator evaluates from the calclk rising edge, and the SAR's clock follows it by an RC delay (0.4 to 0.8 us), so the SAR samples dec while the StrongARM and the SR latch's set input still drive it. The StrongARM resets about 80 ns after the SAR's edge. The calibration benches run at ngspice's defaults with a 1 us step cap.
+     - The comparator evaluates from the calclk rising edge, and the SAR's clock follows it by an RC delay (0.5 to 1 us), so the SAR samples dec while the StrongARM and the SR latch's set input still drive it. The StrongARM resets about 80 ns after the SAR's edge. The calibration benches run at ngspice's defaults with a 1 us step cap.
      - ``make solvers`` (the same codes at the benches' setting and the tight reference over corners, crossings and 10 samples, and the R13 case without the cap); rows ``decision_flips`` and ``decision_flips_mismatch``.
    * - R13a
      - A clean-clone CI run at commit 285dc4b took 157 min and 738 CPU minutes on a loaded 8-core machine, and the system bench and 8 mismatch samples passed signoff's 30-minute limit for one run.

@@ -13,11 +13,11 @@ set_input_transition 0.5 [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs -no_clocks]
 set_load 0.01 [all_outputs]
 
-# the comparator decides after its evaluating edge, which leads the sar's edge by 0.4 to
-# 0.8 us: cmp settles at least 250 ns before the edge (the comparator row) and changes
-# no earlier than 0.8 us before the next one
+# the comparator decides after its evaluating edge, which leads the sar's edge by 0.5 to
+# 1 us: cmp settles at least 250 ns before the edge (the comparator row) and changes
+# no earlier than 1 us before the next one
 set_input_delay -clock calclk -max [expr {$period - 250.0}] [get_ports cmp]
-set_input_delay -clock calclk -min [expr {$period - 800.0}] [get_ports cmp]
+set_input_delay -clock calclk -min [expr {$period - 1000.0}] [get_ports cmp]
 
 # rst_n is asynchronous and reaches only the synchronizer's reset pins
 set_false_path -from [get_ports rst_n]

@@ -103,14 +103,14 @@ xhbn2 decision_n_mid won_below_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 a
 xdp dec decision_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xdn dec decision_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* sar clock, 0.4 to 0.8 us after the evaluation starts
+* sar clock, 0.5 to 1 us after the evaluation starts
 xsar_delay clock sar_clock_delayed vdd vss comparator_delay length=350 side=30
 xsbp sar_clock_b sar_clock_delayed vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xsbn sar_clock_b sar_clock_delayed vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xscp sar_clock sar_clock_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ sharp edge into the sar's clock tree
 xscn sar_clock sar_clock_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* end of evaluation and out1 preset window, from about 80 ns to 1 us after the sar's edge
+* end of evaluation and out1 preset window, from 70 to 150 ns after the sar's edge, for 0.7 to 1.3 us
 * it opens after the edge, so dec holds through the sampling and a falling cal
 * closes it before it opens on the last edge
 xearly_delay sar_clock early vdd vss comparator_delay length=100 side=20
