@@ -641,11 +641,11 @@ The planted fault ``tests/faults/trim_group_half.patch`` draws the bit 6 group w
 Transfer
 ~~~~~~~~
 
-``make transfer`` runs the model bench at tt, then calibrates the model at 2305 offsets from -72 to +72 steps, 16 points a step (``model/transfer.py`` with ``model/calibrate.sv``), and writes ``build/transfer/transfer.txt``. On the tree of commit d813cc3 (model, tt parameters: s = -177.5 uV, h = 0.554):
+``make transfer`` runs the model bench at tt, then calibrates the model at 2305 offsets from -72 to +72 steps, 16 points a step (``model/transfer.py`` with ``model/calibrate.sv``), and writes ``build/transfer/transfer.txt``. On the tree of commit 0dca845 (model, tt parameters: s = -177.5 uV, h = 0.5545):
 
 - every code from 0 to 127 was reached, each over exactly one step, with no step backwards, and every transition lay at the threshold of the equations above (0 of 2305 points off);
 - each major carry (15/16, 31/32, 47/48, 63/64, 79/80, 95/96 and 111/112) fell between adjacent points;
-- the offset after calibration stayed within one step from -11.538 to +11.360 mV. The 240 points beyond these ends, at codes 0 and 127, are the misses of the record: the trim cannot reach them.
+- the offset after calibration stayed within one step from -11.527 to +11.349 mV. The 242 points beyond these ends, at codes 0 and 127, are the misses of the record: the trim cannot reach them.
 
 The model's DAC is ideal, so the record shows the search and the range, not the DNL of the drawn groups, which the transistor runs carry.
 
@@ -658,9 +658,9 @@ rst_n asserts asynchronously and releases through a two-flop synchronizer clocke
 
 ``rtl/sar_reset.sv`` holds rst_n low from time zero in Icarus and counts trim, cal and done bits that are X or Z at time zero and after each of 8 clock edges, then releases rst_n and counts them after 8 more edges: 0. A copy of the SAR whose synchronizer flops have no reset gave 162. rst_n is driven low by a nonblocking assignment at time zero, because a declaration initializer makes no event and the asynchronous reset would then wait for the first clock edge. In copies of the SAR without the reset value of trim, cal or done, before the synchronizer, the test counted 63, 9 and 9 unknown outputs.
 
-``flow/harden.sh`` hardens ``rtl/sar.sv`` with the stock OpenROAD flow for sky130hd on an 80 x 80 um die (60 x 60 um core, placement density 0.5). ``flow/config.mk`` gives the flow CORNERS = slow fast with sky130_fd_sc_hd__ss_n40C_1v60 and sky130_fd_sc_hd__ff_100C_1v95, the views nearest to the slow and fast corners, and a hold margin of 0.1 ns. ``flow/constraint.sdc`` sets the 10 kHz calclk with a 5% derate (early 0.95, late 1.05) and a 0.5 ns transition on clk, which the comparator's buffer drives (0.10 to 0.21 ns at the five corners, row ``sar_clock_edge``). cmp is constrained from the rising edge: it settles at least 250 ns before it (the row ``comparator_sampling``) and changes no earlier than 1 us before the next one. rst_n is a false path, since it reaches only the synchronizer's reset pins. The violation count is the detailed router's own (5_2_route.json). The slacks are read from the flow's final database, netlist constraints and parasitics with one corner's Liberty loaded at a time, rather than from its final report, which times both corners in one session. In the CI run at commit d813cc3 the flow's own worst hold slack over both corners (0.268 ns, from its final report) lay within 7 ps of the fast-corner figure (0.274 ns). The hardened SAR has 130 instances (fill and taps included) with 968 um2 of cell area. The flow extracts one nominal RC corner, which serves both corners.
+``flow/harden.sh`` hardens ``rtl/sar.sv`` with the stock OpenROAD flow for sky130hd on an 80 x 80 um die (60 x 60 um core, placement density 0.5). ``flow/config.mk`` gives the flow CORNERS = slow fast with sky130_fd_sc_hd__ss_n40C_1v60 and sky130_fd_sc_hd__ff_100C_1v95, the views nearest to the slow and fast corners, and a hold margin of 0.1 ns. ``flow/constraint.sdc`` sets the 10 kHz calclk with a 5% derate (early 0.95, late 1.05) and a 0.5 ns transition on clk, which the comparator's buffer drives (0.10 to 0.21 ns at the five corners, row ``sar_clock_edge``). cmp is constrained from the rising edge: it settles at least 250 ns before it (the row ``comparator_sampling``) and changes no earlier than 1 us before the next one. rst_n is a false path, since it reaches only the synchronizer's reset pins. The violation count is the detailed router's own (5_2_route.json). The slacks are read from the flow's final database, netlist constraints and parasitics with one corner's Liberty loaded at a time, rather than from its final report, which times both corners in one session. In the CI run at commit d813cc3 the flow's own worst hold slack over both corners (0.268 ns, from its final report) lay within 7 ps of the fast-corner figure (0.274 ns). The flow extracts one nominal RC corner, which serves both corners.
 
-From the clean-clone CI run at commit d813cc3:
+From the clean-clone CI run at commit 0dca845:
 
 .. list-table::
    :header-rows: 1
@@ -670,20 +670,259 @@ From the clean-clone CI run at commit d813cc3:
    * - router violations
      - 0
    * - setup slack, slow (ns)
-     - 48998.64
+     - 248.61
    * - hold slack, slow (ns)
-     - 0.6926
+     - 0.6505
    * - setup slack, fast (ns)
-     - 48999.53
+     - 249.51
    * - hold slack, fast (ns)
-     - 0.2743
+     - 0.1736
 
-The setup slack is about half the calclk period, because cmp arrives from the falling edge. The worst hold path at slow is the removal check of rst_n, which the flow's hold repair mended with a delay cell.
+The setup slack is what the logic leaves of the 250 ns between cmp's settling and the edge. The worst hold path at both corners is sync_first to sync_second. rst_n passes only the port buffer that the flow puts on every input, and the hold repair added one delay cell, on sync_second's net to the search flops' reset pins, for their removal check. In the CI run the hardened SAR has 1041 um2 of cell area, and the hold repair inserted that one buffer.
+
+Solver settings
+---------------
+
+The calibration benches (system, mismatch and the model bench's calibration deck) and the trial and comparator benches run at ngspice's default tolerances with the time step capped at 1 us. ``make solvers`` checks that the calibration does not depend on that choice. It runs the system bench at the five corners, the nominal mismatch bench at every corner and crossing of ``signoff/design/runs.toml``, and the first 5 mismatch samples at each temperature, once as the benches stand and once in a copy of the tree with the tight reference (reltol 1e-4, chgtol 0.1 fC, 100 ns steps), and prints the two side by side (``benches/solvers.py``). It fails on a code that differs, a pre-chop offset more than 5 uV or a residual more than 0.5 uV from the reference, or a decision flip. On the tree of commit 0dca845 (extracted core, this machine's ngspice):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - code
+     - reference code
+     - pre-chop (uV)
+     - reference (uV)
+     - residual (uV)
+     - reference (uV)
+   * - nominal mismatch, fast
+     - 63
+     - 63
+     - 34.87
+     - 34.87
+     - 0.200
+     - 0.197
+   * - nominal mismatch, ff, 1.62 V, 85 C
+     - 63
+     - 63
+     - 33.38
+     - 33.38
+     - 0.197
+     - 0.217
+   * - nominal mismatch, ff, passives high
+     - 63
+     - 63
+     - 33.45
+     - 33.45
+     - 0.133
+     - 0.155
+   * - nominal mismatch, fs
+     - 63
+     - 63
+     - 11.52
+     - 11.52
+     - 0.423
+     - 0.420
+   * - nominal mismatch, sf
+     - 63
+     - 63
+     - 62.04
+     - 62.04
+     - 0.138
+     - 0.217
+   * - nominal mismatch, slow
+     - 63
+     - 63
+     - 37.77
+     - 37.78
+     - 0.607
+     - 0.551
+   * - nominal mismatch, ss, 1.62 V, 85 C
+     - 63
+     - 63
+     - 44.60
+     - 44.60
+     - 0.532
+     - 0.429
+   * - nominal mismatch, ss, passives low
+     - 63
+     - 63
+     - 36.72
+     - 36.72
+     - 0.671
+     - 0.580
+   * - nominal mismatch, tt
+     - 63
+     - 63
+     - 36.65
+     - 36.65
+     - 0.130
+     - 0.116
+   * - mismatch sample 1, -40 C
+     - 62
+     - 62
+     - 10.40
+     - 10.41
+     - 0.724
+     - 0.729
+   * - mismatch sample 2, -40 C
+     - 65
+     - 65
+     - 20.67
+     - 20.67
+     - 1.806
+     - 1.776
+   * - mismatch sample 3, -40 C
+     - 63
+     - 63
+     - 47.39
+     - 47.39
+     - 7.181
+     - 7.217
+   * - mismatch sample 4, -40 C
+     - 62
+     - 62
+     - 25.77
+     - 25.77
+     - 0.847
+     - 0.831
+   * - mismatch sample 5, -40 C
+     - 62
+     - 62
+     - 48.44
+     - 48.44
+     - 4.859
+     - 4.890
+   * - mismatch sample 1, 85 C
+     - 62
+     - 62
+     - 27.07
+     - 27.07
+     - 0.488
+     - 0.493
+   * - mismatch sample 2, 85 C
+     - 65
+     - 65
+     - 83.97
+     - 83.97
+     - 1.138
+     - 1.188
+   * - mismatch sample 3, 85 C
+     - 63
+     - 63
+     - 37.46
+     - 37.46
+     - 5.860
+     - 5.877
+   * - mismatch sample 4, 85 C
+     - 62
+     - 62
+     - 55.21
+     - 55.21
+     - 1.008
+     - 1.099
+   * - mismatch sample 5, 85 C
+     - 63
+     - 63
+     - 91.77
+     - 91.76
+     - 3.195
+     - 3.035
+   * - system, fast
+     - 63
+     - 63
+     - 
+     - 
+     - 0.078
+     - 0.196
+   * - system, fs
+     - 63
+     - 63
+     - 
+     - 
+     - 0.420
+     - 0.420
+   * - system, sf
+     - 63
+     - 63
+     - 
+     - 
+     - 0.114
+     - 0.212
+   * - system, slow
+     - 63
+     - 63
+     - 
+     - 
+     - 0.543
+     - 0.493
+   * - system, tt
+     - 63
+     - 63
+     - 
+     - 
+     - 0.161
+     - 0.115
+
+Every code agrees, every pre-chop offset lies within 0.01 uV of the reference and every residual within 0.16 uV, and no run had a decision flip. The R13 case (nominal mismatch bench at ff, 1.62 V, 85 C), which ended at code 55 with 1592 uV before the new timing, ends at code 63 with 33.38 uV at the benches' setting, at the reference, and at ngspice's defaults without the step cap (residual 0.224 uV). So no setting beyond the 1 us cap is kept. The cap stays because without it the default step (a fiftieth of the run) crosses several chop and calclk edges per step, and an earlier measurement put such a run at about three times the CPU time (tools notes). The residual offsets differ by up to 0.16 uV between the settings, which the 0.5 uV bound allows, and the reference's residual is not closer to the true value in any way that this run shows.
 
 CPU time
 --------
 
 One run of each long bench, single thread, at tt: system 108 s, mismatch about 45 s a sample, supply 26 s (schematic, commit e14f732). ``make test`` at commit cff8d77, with five corners, the extracted core and 40 mismatch samples, took 5 min 0 s on 8 cores (35.7 CPU minutes) with this machine's session build of ngspice, of which the spec check of signoff/vinull.toml took 288 s and the whole of signoff/core.toml under 30 s. ``.ci/run`` in a fresh clone with the stock ngspice build that CI uses took 23 min 24 s on 8 cores (166.8 CPU minutes) at commit f88bd12 and 26 min 13 s (186.9 CPU minutes) at commit 615dd11, so a 2-core machine would need 85 to 95 minutes, close to the 120 minute limit of a CI run. The model bench (14 runs of a calibration with its block simulations), its fault (5 more) and the flow brought the clean-clone run at commit d813cc3 to 46 min 51 s on 8 cores, of which the spec check of signoff/vinull.toml took 2470 s and its faults 309 s. The clean-clone run at commit 10b7b13, the same benches, took 57 min 9 s on 8 cores and 388.6 CPU minutes (spec check 2976 s, faults 417 s), twice the CPU time of commit 615dd11, so CI now needs a machine of about 8 cores to stay well inside 120 minutes. The model bench's transistor calibration, at five corners, eight samples and five corners of its fault, is the new cost. The calibration benches' tolerances and 100 ns steps cost most of it. One nominal mismatch run at tt takes 176 s of CPU with them, 104 s without the reltol setting and 44 s with ngspice's defaults (stock build).
+
+Since commit 0dca845 the calibration benches run at ngspice's default tolerances with a 1 us step cap, calibration starts 20 us after the supply ramp (cal rises at about 220 us and falls at about 1020 us), and each offset window starts 100 to 140 us after the last mode change: the system bench's residual window at 1160 to 1200 us with the step at 1200 us, and the mismatch bench's pre-chop window at 1120 to 1160 us and residual window at 1280 to 1320 us, after chopping starts at 1162.5 us. A system run at tt with the first cut of the new timing showed the residual within 0.01 uV of its final value 120 us after calibration. The clean-clone CI run at commit 0dca845 (``CI=true bash .ci/run``, empty HOME, this machine's ngspice, 8 cores) took 23 min 30 s and 162 CPU minutes, with the spec check of signoff/vinull.toml at 1214 s and its three faults at 172 s. The wall time of each run inside that spec check, read from its run folder, with up to eight runs side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - longest (s)
+     - mean (s)
+     - sum (min)
+   * - mismatch
+     - 42
+     - 141
+     - 106
+     - 74.0
+   * - system
+     - 5
+     - 313
+     - 283
+     - 23.6
+   * - comparator
+     - 5
+     - 253
+     - 247
+     - 20.6
+   * - model
+     - 13
+     - 81
+     - 69
+     - 15.0
+   * - trial
+     - 6
+     - 174
+     - 144
+     - 14.4
+   * - model_skew_plus, model_skew_minus
+     - 6
+     - 68
+     - 65
+     - 6.5
+   * - flow
+     - 1
+     - 79
+     - 79
+     - 1.3
+   * - supply, startup, loop, balance, bias_loop, noise
+     - 18
+     - 49
+     - 
+     - 1.5
+
+No run came near 10 minutes. The comparator's runs spend most of their time in the second transient of 2 us in 10 ps steps that times the SAR clock's edge. On a 2-core machine the same work would take about 80 minutes.
 
 Windows
 -------
@@ -840,7 +1079,7 @@ Earlier comparators missed here. The nominal circuit at ff, 1.62 V, 85 C ended c
 Calibration from either side
 ----------------------------
 
-At nominal every corner ends at code 63 (one drop, then six keeps), so ``make skew`` calibrates a copy of the circuit with 0.4 mV (about 2.5 steps) in series with one pair gate, of each sign, in the nominal mismatch bench (schematic core). The plus side makes a keep, five drops and a keep, and the minus side a drop, four keeps, a drop and a keep. At commit cff8d77:
+At nominal every corner ends at code 63 (one drop, then six keeps), so ``make skew`` calibrates a copy of the circuit with 0.4 mV (about 2.5 steps) in series with one pair gate, of each sign, in the nominal mismatch bench (schematic core). The plus side makes a keep, five drops and a keep, and the minus side a drop, four keeps, a drop and a keep. On the tree of commit 0dca845 (schematic core, the other blocks with their wire loads, this machine's ngspice), with no decision flip and one SAR clock edge for each calclk edge in every run:
 
 .. list-table::
    :header-rows: 1
@@ -854,132 +1093,132 @@ At nominal every corner ends at code 63 (one drop, then six keeps), so ``make sk
      - plate below vdd (V)
    * - +0.4
      - tt
-     - 65
+     - 66
      - 264.4
-     - 86.1
-     - 0.24
-     - 0.80
+     - 92.2
+     - 0.48
+     - 0.86
    * - +0.4
      - fast
      - 65
      - 257.1
      - 59.8
-     - 0.14
-     - 1.00
+     - 0.44
+     - 1.06
    * - +0.4
      - slow
-     - 65
-     - 281.9
-     - 135.8
-     - 0.35
-     - 0.47
+     - 66
+     - 281.8
+     - 13.1
+     - 0.52
+     - 0.48
    * - +0.4
      - ff, 1.62 V, 85 C
      - 65
      - 257.3
      - 60.2
-     - 0.17
-     - 0.65
+     - 0.16
+     - 0.35
    * - +0.4
      - ss, 1.62 V, 85 C
      - 65
      - 249.5
-     - 59.9
-     - 0.19
-     - 0.58
+     - 60.0
+     - 0.44
+     - 0.66
    * - +0.4
      - sf
      - 65
      - 243.2
-     - 71.2
-     - 0.21
-     - 0.86
+     - 71.3
+     - 0.44
+     - 0.72
    * - +0.4
      - fs
-     - 65
+     - 66
      - 285.4
-     - 100.5
-     - 0.27
-     - 0.76
+     - 75.3
+     - 0.45
+     - 0.74
    * - +0.4
      - ss, passives low, 1.62 V, -40 C
      - 66
      - 283.5
      - 9.6
-     - 0.35
-     - 0.46
+     - 0.33
+     - 0.40
    * - +0.4
      - ff, passives high, 1.98 V, 85 C
      - 65
      - 259.2
-     - 66.0
-     - 0.14
-     - 1.03
+     - 66.4
+     - 0.42
+     - 1.02
    * - -0.4
      - tt
      - 61
      - -535.5
      - 6.8
-     - 0.58
-     - 0.55
+     - 0.45
+     - 0.56
    * - -0.4
      - fast
      - 61
      - -542.8
      - 27.2
-     - 0.55
-     - 0.64
+     - 0.47
+     - 0.67
    * - -0.4
      - slow
-     - 60
-     - -518.0
-     - 77.1
-     - 0.60
+     - 61
+     - -518.1
+     - 67.7
+     - 0.36
      - 0.40
    * - -0.4
      - ff, 1.62 V, 85 C
      - 61
      - -542.5
      - 25.3
-     - 0.54
-     - 0.36
+     - 0.48
+     - 0.40
    * - -0.4
      - ss, 1.62 V, 85 C
      - 61
      - -550.4
      - 25.8
-     - 0.57
-     - 0.28
+     - 0.51
+     - 0.33
    * - -0.4
      - sf
      - 61
      - -556.7
-     - 14.2
-     - 0.55
-     - 0.55
+     - 14.3
+     - 0.44
+     - 0.57
    * - -0.4
      - fs
      - 61
      - -514.5
      - 27.7
-     - 0.61
      - 0.54
+     - 0.55
    * - -0.4
      - ss, passives low, 1.62 V, -40 C
-     - 60
+     - 61
      - -516.4
-     - 75.2
-     - 0.62
-     - 0.36
+     - 70.2
+     - 0.58
+     - 0.37
    * - -0.4
      - ff, passives high, 1.98 V, 85 C
      - 61
      - -540.7
-     - 17.2
-     - 0.53
-     - 0.75
+     - 17.7
+     - 0.47
+     - 0.77
 
-Every run converged within 300 uV, and the plate stayed inside the rails. The slow corner with the plus skew ended at code 65 with 135.8 uV where code 66 would have left about 10 uV. A copy of the bench that prints out before each evaluation showed why. After five trials with out at the low rail, the trial of code 66 carried about 70 uV of net input, and out had only reached 0.06 V when the comparator evaluated 50 us later, so the bit was dropped. The comparator read the sign correctly (failure 20).
+Every run converged within 300 uV, and the plate stayed inside the rails. The slow corner with the plus skew now ends at code 66 with 13.1 uV, where the old timing ended at 65 with 135.8 uV (failure 20). The four runs whose code moved by one against the earlier table (tt and fs with the plus skew, slow and ss with passives low with the minus skew) end with 68 to 92 uV before chopping, and ended with 75 to 101 uV at their old codes, so in each the offset lies near half a step from both codes and the last trial lay close to its threshold.
 
 Skewed pair
 -----------

@@ -131,7 +131,7 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
      - Failure 20. After several trials at one rail out1 sat about 0.4 V from its decision level with about 1.8 pF on it, and a half-step trial at slow needed 35 to 50 us of the 50 us before evaluation. ``make skew`` at slow with +0.4 mV ended at code 65 with 135.8 uV.
      - one code of margin on the pre-chop rows
      - Each trial now has about 99 us, and for about 0.9 us after the SAR's edge a small transmission gate ties out1 to a preset level, a copy of the Miller plate's hold powered only in calibration, so every trial starts near the level where out crosses ref.
-     - ``trial`` bench (rows ``trial_settling`` at every corner and ``trial_settling_low_supply`` at fast with 1.62 V); ``make skew``.
+     - ``trial`` bench (rows ``trial_settling`` at every corner and ``trial_settling_low_supply`` at fast with 1.62 V); ``make skew`` at slow with +0.4 mV ends at code 66 with 13.1 uV (commit 0dca845); the 8 samples of ``model_agreement_mismatch`` agree exactly.
    * - R16
      - The SAR was clocked from the bare calclk pin (100 ns edges through 1 kohm), while the hardened clock buffer has Liberty data only up to 1.5 ns and the SDC modelled clk as driven by a buf_2.
      - integration fault
@@ -146,7 +146,7 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
      - The nominal circuit ended at code 63 at every corner, so ``model_agreement`` held for models with no parameters at all. The model ran on built-in constants when a plusarg was missing, and the shift's sign was fixed.
      - the agreement row could not fail at the corners
      - The model bench can place an offset in series with one pair gate in all of its decks. Two benches with -2 and +2 mV reach codes of at most 56 and at least 72 at tt, slow and fast. The model stops when a parameter is missing, and the shift is extracted with its sign from the half unit's steering currents in both cal states.
-     - rows ``model_agreement_skew_plus`` and ``model_agreement_skew_minus`` with the rows on their codes; ``tests/test_model.py``.
+     - rows ``model_agreement_skew_plus`` and ``model_agreement_skew_minus`` with the rows on their codes (codes 74 to 77 and 50 to 53, 0 LSB, CI run at commit 0dca845); ``tests/test_calibrate.py``, ``tests/test_extract.py``, ``tests/test_bench.py``.
    * - R19
      - comparator, clock_driver, sar_buffer, trim_dac, bias and feedback carried no wire loads.
      - schematic figures not as specified

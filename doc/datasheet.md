@@ -2,7 +2,7 @@
 
 vinull amplifies the output of a strain-gauge bridge by a non-inverting gain of 100 around a 0.3 V reference, on SKY130 with 1.8 V devices. At power-up a 7-bit successive-approximation search trims the input stage's offset with a current at its folding nodes. The amplifier then chops at 100 kHz, which removes what the trim leaves, and because the pre-chop offset is already small the output ripple stays small without a ripple filter. The residual input offset is under 25 uV at every corner and over mismatch.
 
-Every figure in this datasheet names its source: **extracted** (the drawn core extracted with its wiring capacitance, the other blocks as schematics), **schematic** (every block as a schematic with estimated wire loads) or **model** (the real-number model). Unless a line says otherwise, figures come from the CI run at commit d813cc3 (`CI=true bash .ci/run` in a fresh clone, stock ngspice), whose `signoff run` of both configurations ended in SIGNOFF PASS.
+Every figure in this datasheet names its source: **extracted** (the drawn core extracted with its wiring capacitance, the other blocks as schematics), **schematic** (every block as a schematic with estimated wire loads) or **model** (the real-number model). Unless a line says otherwise, figures come from the CI run at commit 0dca845 (`CI=true bash .ci/run` in a fresh clone, this machine's ngspice), whose `signoff run` of both configurations ended in SIGNOFF PASS.
 
 ## Block diagram
 
@@ -16,7 +16,7 @@ Every figure in this datasheet names its source: **extracted** (the drawn core e
         |    +-------------------------------------------------------------------------+   |
  inn = fb <---------------------- feedback: Rf = 99 R1, R1 = 1.01 k (res_high_po) <--------+
  chop 100 kHz --> clock_driver --> CH1 (non-overlapping), CH2 and CH3 (overlapping)
- calclk 10 kHz --> comparator (preamplifier, PMOS StrongARM, SR latch) --> sar --> trim[6:0], cal, done
+ calclk 10 kHz --> comparator (preamplifier, PMOS StrongARM, SR latch, SAR clock and out1 preset delays) --> sar --> trim[6:0], cal, done
  bias: constant-gm beta multiplier with start-up, one current line for each consumer
 ```
 
@@ -32,7 +32,7 @@ The input chopper CH1, the PMOS pair, the folding sinks and the folding-node cho
 | out | output | ref + 100 (inp - ref), drives 10 pF |
 | chop | input | 100 kHz chop clock |
 | calclk | input | 10 kHz calibration clock |
-| rst_n | input | low holds the SAR in reset at code 64; must be low at power-up |
+| rst_n | input | low holds the SAR in reset at code 64; must be low at power-up; released through a two-flop synchronizer |
 | trim0 to trim6 | output | trim code, offset binary |
 | done | output | high once calibration has ended |
 
@@ -62,17 +62,24 @@ cal is internal. Phase 1 is the state with chop low.
 
 ## Calibration sequence
 
-rst_n must be low while the supply comes up, which holds the trim at code 64. Calibration starts at the first calclk rising edge after rst_n rises. That edge sets cal, and the amplifier runs open loop with both input gates on ref for one settling period. On each of the next seven rising edges the SAR registers the comparator's previous decision and applies the next trial code, from bit 6 down to bit 0. The comparator evaluates on the falling edge, 50 us after each trial is applied, and keeps the bit when out is above ref. On the ninth rising edge cal falls, done rises and the code is held until the next reset.
+rst_n must be low while the supply comes up, which holds the trim at code 64. rst_n is released through a two-flop synchronizer, so calibration starts on the third calclk rising edge after rst_n rises. That edge sets cal, and the amplifier runs open loop with both input gates on ref for one settling period. On each of the next seven edges the SAR registers the comparator's decision and applies the next trial code, from bit 6 down to bit 0. On the ninth edge after cal rose, cal falls, done rises and the code is held until the next reset.
 
-| step | time from the first calclk rising edge after rst_n rises |
+The comparator evaluates from each calclk rising edge (E) and keeps the bit when out is above ref. The SAR's clock follows E by an RC delay, so the SAR samples the decision while the comparator still drives it. Shortly after the SAR's edge the comparator resets, and out1 is preset for about 1 us to a copy of its balance level, so each trial starts near the level where out crosses ref and settles for the rest of the period.
+
+| step | time |
 |---|---|
-| cal rises, settling period at code 64 | 0 |
-| trial of bit k applied (bit 6: code 64 stays) | 100 (7 - k) us |
-| decision on bit k | 100 (7 - k) + 50 us |
-| decision on bit 0 | 750 us |
-| cal falls, done rises, code held | 800 us |
+| SAR clock edge (S) | E + 0.5 to 1 us |
+| decision settled | E + 15 to 60 ns |
+| comparator reset, out1 preset opens | S + 70 to 150 ns |
+| out1 preset closes | S + 0.8 to 1.5 us |
+| cal rises, settling period at code 64 | third S after rst_n rises |
+| trial of bit k applied (bit 6: code 64 stays) | 100 (7 - k) us after cal rises |
+| decision on bit k | 100 (8 - k) us after cal rises, at the E before that S |
+| cal falls, done rises, code held | 800 us after cal rises |
 
-In calibration a half unit of the trim DAC sits on the other folding node, so the search, which truncates, ends within half a step of zero in amplify mode. The trim step is about 178 uV at tt, and the range is -11.5 to +11.4 mV of input offset (model, `make transfer` at tt).
+The delays are from the `comparator` bench at the five corners (**schematic** comparator) of the CI run named under Runs.
+
+In calibration a half unit of the trim DAC sits on the other folding node, so the search, which truncates, ends within half a step of zero in amplify mode. The trim step is about 178 uV at tt, and the range is -11.5 to +11.3 mV of input offset (model, `make transfer` at tt).
 
 ## Electrical characteristics
 
@@ -81,42 +88,57 @@ Every row of the specification and of the project is listed with its limit, its 
 | row | limit | tt | slow | fast | fs | sf | worst | met |
 |---|---|---|---|---|---|---|---|---|
 | step_typical: output change for the 1 mV step, mean over the two chop periods ending 120 us after it, transistors | 98 to 102 mV | 100 |  |  |  |  | 100 | yes |
-| step: output change for the 1 mV step, mean over the two chop periods ending 120 us after it, transistors | 98 to 102 mV | 100 | 99.99 | 100 | 100 | 100 | 99.99 | yes |
-| residual_offset: residual input offset after calibration and chopping, transistors | at most 25 uV | 0.127 | 0.538 | 0.171 | 0.429 | 0.201 | 0.538 | yes |
-| residual_offset_stretch (stretch): residual input offset after calibration and chopping, transistors | at most 5 uV | 0.127 | 0.538 | 0.171 | 0.429 | 0.201 | 0.538 | yes |
-| ripple_stretch (stretch): output ripple at the chop frequency, peak to peak, transistors | at most 10 mV | 2.597 |  |  |  |  | 2.597 | yes |
+| step: output change for the 1 mV step, mean over the two chop periods ending 120 us after it, transistors | 98 to 102 mV | 100 | 99.98 | 100 | 100 | 100 | 99.98 | yes |
+| residual_offset: residual input offset after calibration and chopping, transistors | at most 25 uV | 0.161 | 0.543 | 0.078 | 0.42 | 0.114 | 0.543 | yes |
+| residual_offset_stretch (stretch): residual input offset after calibration and chopping, transistors | at most 5 uV | 0.161 | 0.543 | 0.078 | 0.42 | 0.114 | 0.543 | yes |
+| ripple_stretch (stretch): output ripple at the chop frequency, peak to peak, transistors | at most 10 mV | 2.656 |  |  |  |  | 2.656 | yes |
 | dc_gain: DC open-loop gain, choppers static, extracted core | at least 80 dB | 119.6 | 119.3 | 117.1 | 119.9 | 119.3 | 117.1 | yes |
-| phase_margin: phase margin at unity feedback, loaded by the divider and 10 pF, extracted core | at least 55 deg | 87.85 | 92.07 | 85.89 | 88.05 | 87.78 | 85.89 | yes |
-| balance_margin: phase margin of the balance loop that holds the load's reference branch, choppers static | at least 55 deg | 75.66 | 79.66 | 70.08 | 75.57 | 75.78 | 70.08 | yes |
+| phase_margin: phase margin at unity feedback, loaded by the divider and 10 pF, extracted core | at least 55 deg | 87.8 | 92.02 | 85.82 | 87.99 | 87.72 | 85.82 | yes |
+| balance_margin: phase margin of the balance loop that holds the load's reference branch, choppers static | at least 55 deg | 75.63 | 79.66 | 70.04 | 75.55 | 75.76 | 70.04 | yes |
 | input_noise: input noise at 100 kHz of the static-chopper amplifier with divider and source, a .noise estimate of the chopped floor | at most 45 nV/rtHz | 25.2 |  |  |  |  | 25.2 | yes |
-| supply_current: supply current, chopping, mean over whole chop periods | at most 600 uA | 271.3 |  |  |  |  | 271.3 | yes |
-| startup: bias current within 5% of its final value after the supply ramp | at most 50 us | 1.326 | 1.52 | 1.339 | 1.467 | 1.225 | 1.52 | yes |
+| supply_current: supply current, chopping, mean over whole chop periods | at most 600 uA | 272.1 |  |  |  |  | 272.1 | yes |
+| startup: bias current within 5% of its final value after the supply ramp | at most 50 us | 1.381 | 1.69 | 1.332 | 1.455 | 1.261 | 1.69 | yes |
 | model_agreement: the model's final trim code against the transistors' at the same corner | at most 1 LSB | 0 | 0 | 0 | 0 | 0 | 0 | yes |
-| prechop_offset_nominal: offset after calibration with the choppers held, nominal circuit, within half a trim step (about 85 uV at 27 C) and a margin | at most 100 uV |  |  |  | 11.47 | 61.99 | 61.99 | yes |
+| prechop_offset_nominal: offset after calibration with the choppers held, nominal circuit, within half a trim step (about 85 uV at 27 C) and a margin | at most 100 uV |  |  |  | 11.52 | 62.04 | 62.04 | yes |
 | comparator_decisions: comparator decisions against the sign of out - ref, 0.5 mV and rail overdrive of both signs in both orders | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | yes |
-| comparator_hold: time from the last change of dec to the sar's sampling edge, so the decision settles early and holds | at least 40 us | 49.96 | 49.93 | 49.98 | 49.97 | 49.96 | 49.93 | yes |
+| comparator_sampling: time from the last change of dec to the sar's sampling edge, which follows the evaluating edge by the sar clock's delay | at least 250 ns | 640 | 902 | 491.6 | 583 | 715.7 | 491.6 | yes |
+| comparator_flips: changes of dec between its settling, 0.15 us after the evaluating edge, and the sar's sampling edge | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | yes |
+| comparator_holds: held decisions that changed before the next evaluation, while out had crossed ref after the sar's edge | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | yes |
+| sar_clock_edge: 10 to 90 percent rise of the sar's clock, within the hardened clock buffer's liberty range | at most 1.5 ns | 0.0944 | 0.133 | 0.0794 | 0.0892 | 0.1023 | 0.133 | yes |
+| trial_settling: a quarter-step trial of either sign after five trials at the other rail, decided at the sar's edge | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | yes |
+| trial_settling_low_supply: a quarter-step trial of either sign after five trials at the other rail, decided at the sar's edge | at most 0 |  |  |  |  |  | 0 | yes |
+| decision_flips: search edges at which dec changed between its settling and the sar's sampling edge | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | yes |
+| sar_clock_edges: sar clock edges more or fewer than the calclk edges after the supply ramp | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | yes |
 | loop_crossings: 0 dB crossings of the main loop gain, so no inner loop peaks above 0 dB | 1 to 1 | 1 | 1 | 1 | 1 | 1 | 1 | yes |
 | balance_crossings: 0 dB crossings of the balance loop gain | 1 to 1 | 1 | 1 | 1 | 1 | 1 | 1 | yes |
 | bias_loop_gain: highest loop gain of the beta multiplier over frequency | at most 0 dB | -6.777 | -6.809 | -6.62 | -6.787 | -6.766 | -6.62 | yes |
-| plate_low: lowest miller plate level in calibration, so the open switch never conducts | at least 0 V | 0.5987 | 0.6434 | 0.5735 | 0.6277 | 0.5706 | 0.5706 | yes |
-| plate_high: vdd less the highest miller plate level in calibration | at least 0 V | 0.5498 | 0.3982 | 0.6393 | 0.5375 | 0.55 | 0.3982 | yes |
+| plate_low: lowest miller plate level in calibration, so the open switch never conducts | at least 0 V | 0.5269 | 0.4716 | 0.4881 | 0.5464 | 0.5073 | 0.4716 | yes |
+| plate_high: vdd less the highest miller plate level in calibration | at least 0 V | 0.5651 | 0.4025 | 0.6707 | 0.5468 | 0.5737 | 0.4025 | yes |
+| model_decision_flips: search edges of the model bench's transistor calibration at which dec changed between its settling and the sar's edge | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | yes |
+| model_sar_clock_edges: sar clock edges of the model bench's transistor calibration more or fewer than the calclk edges | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | yes |
+| model_agreement_skew_plus: the model's final trim code against the transistors', with 2 mV in series with the fold_p side's pair gate | at most 1 LSB | 0 | 0 | 0 |  |  | 0 | yes |
+| model_agreement_skew_minus: the model's final trim code against the transistors', with -2 mV in series with the fold_p side's pair gate | at most 1 LSB | 0 | 0 | 0 |  |  | 0 | yes |
+| model_skew_plus_code: the transistors' final code with +2 mV of skew, at least 8 codes above 64, so the agreement is tried away from the nominal code | at least 72 | 75 | 77 | 74 |  |  | 74 | yes |
+| model_skew_minus_code: the transistors' final code with -2 mV of skew, at least 8 codes below 64, so the agreement is tried away from the nominal code | at most 56 | 52 | 50 | 53 |  |  | 53 | yes |
 
 The mismatch rows run fixed-seed samples at the typical process and 1.62 V. The mismatch bench runs 20 samples at -40 C and 20 at 85 C (40 runs); the model bench runs 8 samples at 27 C.
 
 | row | limit | samples | least | greatest | worst | outside |
 |---|---|---|---|---|---|---|
-| prechop_offset_mismatch: offset after calibration with the choppers held in the calibration phase, transistors | at most 300 uV | 40 | 0.177 | 118.9 | 118.9 | 0 |
-| residual_offset_mismatch: residual input offset after calibration and chopping, transistors | at most 25 uV | 40 | 0.058 | 12.09 | 12.09 | 0 |
-| residual_offset_mismatch_stretch (stretch): residual input offset after calibration and chopping, transistors | at most 5 uV | 40 | 0.058 | 12.09 | 12.09 | 15 |
-| plate_low_mismatch: lowest miller plate level in calibration | at least 0 V | 40 | 0.1714 | 0.6327 | 0.1714 | 0 |
-| plate_high_mismatch: vdd less the highest miller plate level in calibration | at least 0 V | 40 | 0.3046 | 0.8888 | 0.3046 | 0 |
-| model_agreement_mismatch: the model's final trim code against the transistors', each from the sample's own block simulations | at most 1 LSB | 8 | 0 | 1 | 1 | 0 |
+| prechop_offset_mismatch: offset after calibration with the choppers held in the calibration phase, transistors | at most 300 uV | 40 | 0.308 | 111.3 | 111.3 | 0 |
+| residual_offset_mismatch: residual input offset after calibration and chopping, transistors | at most 25 uV | 40 | 0.035 | 12.28 | 12.28 | 0 |
+| residual_offset_mismatch_stretch (stretch): residual input offset after calibration and chopping, transistors | at most 5 uV | 40 | 0.035 | 12.28 | 12.28 | 16 |
+| sar_clock_edges_mismatch: sar clock edges more or fewer than the calclk edges after the supply ramp | at most 0 | 40 | 0 | 0 | 0 | 0 |
+| decision_flips_mismatch: search edges at which dec changed between its settling and the sar's sampling edge | at most 0 | 40 | 0 | 0 | 0 | 0 |
+| plate_low_mismatch: lowest miller plate level in calibration | at least 0 V | 40 | 0.2533 | 0.5861 | 0.2533 | 0 |
+| plate_high_mismatch: vdd less the highest miller plate level in calibration | at least 0 V | 40 | 0.3603 | 0.8689 | 0.3603 | 0 |
+| model_agreement_mismatch: the model's final trim code against the transistors', each from the sample's own block simulations | at most 1 LSB | 8 | 0 | 0 | 0 | 0 |
 
-The stretch row for the residual offset over mismatch (5 uV) is **missed** in 15 of the 40 runs, with 12.09 uV at worst. Every other row, stretch rows included, is met.
+The stretch row for the residual offset over mismatch (5 uV) is **missed** in 16 of the 40 runs, with 12.28 uV at worst. Every other row, stretch rows included, is met. The row trial_settling_low_supply runs at the fast corner with the supply at 1.62 V.
 
 The drawn core alone (`signoff run signoff/core.toml`, **extracted**) passes DRC and LVS, has an area of 9352.6 um2 with 1092.4 fF of wiring capacitance, and gives an open-loop DC gain of 119.6, 119.3 and 117.1 dB at tt, slow and fast (limit at least 80 dB).
 
-The input noise is a `.noise` estimate of the chopped floor with static choppers, because ngspice has no periodic noise analysis. Over the 40 mismatch runs the trim codes spread from 51 to 67.
+The input noise is a `.noise` estimate of the chopped floor with static choppers, because ngspice has no periodic noise analysis. Every calibration bench runs at ngspice's default tolerances with a 1 us step cap.
 
 ## Model
 
@@ -130,43 +152,43 @@ The model bench takes each parameter from block simulations of the amplifier and
 
 | corner | V_os (uV) | s (uV) | h (codes) | A0 (dB) | V_res (uV) | model code | transistor code |
 |---|---|---|---|---|---|---|---|
-| tt | -135.6 | -177.5 | 0.554 | 118.85 | 0.08 | 63 | 63 |
-| slow | -118.3 | -148.5 | 0.545 | 118.27 | -0.12 | 63 | 63 |
-| fast | -142.8 | -193.5 | 0.555 | 116.46 | 0.37 | 63 | 63 |
-| fs | -114.1 | -172.4 | 0.580 | 119.24 | -0.19 | 63 | 63 |
-| sf | -157.3 | -182.7 | 0.530 | 118.40 | 0.38 | 63 | 63 |
+| tt | -135.6 | -177.5 | 0.554 | 118.85 | -0.05 | 63 | 63 |
+| slow | -118.3 | -148.5 | 0.545 | 118.26 | -0.12 | 63 | 63 |
+| fast | -142.8 | -193.5 | 0.556 | 116.46 | 0.27 | 63 | 63 |
+| fs | -114.1 | -172.4 | 0.580 | 119.24 | -0.34 | 63 | 63 |
+| sf | -157.3 | -182.7 | 0.530 | 118.40 | 0.27 | 63 | 63 |
 
-Over the 8 mismatch samples at 1.62 V the offsets at code 64 run from -1858.6 to +140.0 uV, the model's codes from 53 to 65 and the transistors' from 53 to 64. Six samples agree exactly. In two the transistors end one code below the model, because a trial that follows trials with out at the low rail has not brought out back through ref when the comparator evaluates (design notes, failure 20), and the model has no settling.
+Over the 8 mismatch samples at 1.62 V the model's and the transistors' codes agree exactly, from 53 to 65. With 2 mV in series with one pair gate the transistors end at codes 74 to 77 and, with -2 mV, at 50 to 53 at tt, slow and fast, and the model agrees exactly in all six runs. The model stops when any parameter is missing, and the calibration shift h is extracted with its sign.
 
-`make transfer` calibrates the model at 2305 offsets over -72 to +72 steps with the tt parameters (**model**, tree of commit d813cc3). Every code from 0 to 127 is reached over exactly one step, every major carry falls between adjacent points, and the offset after calibration stays within one step from -11.54 to +11.36 mV. Beyond those ends the code stays at 0 or 127 and the offset is not trimmed.
+`make transfer` calibrates the model at 2305 offsets over -72 to +72 steps with the tt parameters (**model**, tree of commit 0dca845). Every code from 0 to 127 is reached over exactly one step, every major carry falls between adjacent points, and the offset after calibration stays within one step from -11.53 to +11.35 mV. Beyond those ends the code stays at 0 or 127 and the offset is not trimmed.
 
 ## SAR logic
 
-The SAR (`rtl/sar.sv`) is checked by a self-checking testbench around the model over 261 cases (both signs, codes 0 and 127, a quarter step either side of every threshold and two resets in the middle of a search), by a four-state reset test in Icarus, and by the stock OpenROAD flow for sky130hd with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty views, a 10 kHz calclk and a 5% derate.
+The SAR (`rtl/sar.sv`) releases rst_n through a two-flop synchronizer. It is checked by a self-checking testbench around the model over 272 cases (both signs, codes 0 and 127, a quarter step either side of every threshold, two resets in the middle of a search, and reset releases at 11 offsets around a clock edge), by a four-state reset test in Icarus, and by the stock OpenROAD flow for sky130hd with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty views, a 10 kHz calclk and a 5% derate.
 
 | row | limit | value | met |
 |---|---|---|---|
 | sar_bench: failed checks of the self-checking SAR testbench around the model | at most 0 | 0 | yes |
 | sar_reset: outputs unknown after reset in Icarus | at most 0 | 0 | yes |
 | flow_violations: router violations of the hardened SAR | at most 0 | 0 | yes |
-| setup_slack_slow: setup slack of the hardened SAR at the slow corner with a 5% derate | at least 0 ns | 48998.6 | yes |
-| hold_slack_slow: hold slack of the hardened SAR at the slow corner with a 5% derate | at least 0 ns | 0.6926 | yes |
-| setup_slack_fast: setup slack of the hardened SAR at the fast corner with a 5% derate | at least 0 ns | 48999.5 | yes |
-| hold_slack_fast: hold slack of the hardened SAR at the fast corner with a 5% derate | at least 0 ns | 0.2743 | yes |
+| setup_slack_slow: setup slack of the hardened SAR at the slow corner with a 5% derate | at least 0 ns | 248.6 | yes |
+| hold_slack_slow: hold slack of the hardened SAR at the slow corner with a 5% derate | at least 0 ns | 0.6505 | yes |
+| setup_slack_fast: setup slack of the hardened SAR at the fast corner with a 5% derate | at least 0 ns | 249.5 | yes |
+| hold_slack_fast: hold slack of the hardened SAR at the fast corner with a 5% derate | at least 0 ns | 0.1736 | yes |
 
-The setup slack is about half the calclk period, because the comparator's decision arrives from the falling edge. The hardened SAR occupies an 80 x 80 um die.
+cmp is constrained to settle 250 ns before the SAR's clock edge, the least margin that the comparator row allows, so the setup slack is what the logic leaves of those 250 ns. The hardened SAR occupies an 80 x 80 um die.
 
 ## Curves
 
-Calibration at tt, out - ref and the trim code of the transistors, with the model's code (**extracted** and **model**, the CI run at d813cc3):
+Calibration at tt, out - ref and the trim code of the transistors, with the model's code (**extracted** and **model**, the CI run at 0dca845):
 
 ![calibration](calibration.png)
 
-The chopped output around the 1 mV input step at tt (**extracted**, the CI run at d813cc3):
+The chopped output around the 1 mV input step at tt (**extracted**, the CI run at 0dca845):
 
 ![step](step.png)
 
-The loop gain and phase at unity feedback, loaded by the divider and 10 pF, at tt (**extracted**, the CI run at d813cc3):
+The loop gain and phase at unity feedback, loaded by the divider and 10 pF, at tt (**extracted**, the CI run at 0dca845):
 
 ![loop gain](loop.png)
 
@@ -174,7 +196,7 @@ The final code against the input offset at code 64: the model over the whole ran
 
 ![code against offset](transfer.png)
 
-The pre-chop and residual offsets of the 40 mismatch runs at 1.62 V, -40 and 85 C (**extracted**, the CI run at d813cc3):
+The pre-chop and residual offsets of the 40 mismatch runs at 1.62 V, -40 and 85 C (**extracted**, the CI run at 0dca845):
 
 ![mismatch](mismatch.png)
 
@@ -186,6 +208,7 @@ The pre-chop and residual offsets of the 40 mismatch runs at 1.62 V, -40 and 85 
 
 | run | what it gives |
 |---|---|
-| `CI=true bash .ci/run` at commit d813cc3, fresh clone, stock ngspice, 8 cores, 46.9 min | every table above: `signoff run` of signoff/vinull.toml (SIGNOFF PASS, its three planted faults caught) and signoff/core.toml (SIGNOFF PASS, its layout fault caught) |
-| `make transfer` on the tree of commit d813cc3 | the code against offset of the model |
+| `CI=true bash .ci/run` at commit 0dca845, fresh clone, this machine's ngspice, 8 cores, 23.5 min | every table above: `signoff run` of signoff/vinull.toml (SIGNOFF PASS, its three planted faults caught) and signoff/core.toml (SIGNOFF PASS, its layout fault caught) |
+| `make transfer` on the tree of commit 0dca845 | the code against offset of the model |
+| `make skew` and `make solvers` on the tree of commit 0dca845 | calibration from either side and at two solver settings (design notes) |
 | `make plots` from both | the curves |
