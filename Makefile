@@ -5,7 +5,7 @@ CROSSINGS := slow,ff_hot_low,ss_hot_low,sf,fs,ss_passives_low,ff_passives_high
 CROSSING_BENCHES := system loop balance bias_loop startup comparator mismatch
 SKEW_CORNERS := tt,fast,$(CROSSINGS)
 
-.PHONY: all rtl layout picture system test margins crossings skew solvers transfer plots clean
+.PHONY: all rtl layout picture system test margins crossings skew solvers tail duty transfer plots clean
 
 all: system
 
@@ -13,6 +13,9 @@ rtl:
 	$(MAKE) -C rtl
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# every layout that the configuration names, which signoff reads in place of the schematic
+LAYOUTS := $(shell sed -n 's/^layout *= *"\(.*\)"$$/\1/p' $(CONFIG))
 
 layout: build/layout/core.gds
 
@@ -26,7 +29,7 @@ build/layout/core.gds: layout/core.tcl
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/core.gds doc/core_layout.png
 
-system: rtl
+system: rtl $(LAYOUTS)
 	signoff sim $(CONFIG) system --corner tt
 
 test: rtl layout
@@ -55,9 +58,9 @@ skew: rtl $(DESIGN)
 	  tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $$copy; \
 	  ln -s $(CURDIR)/build/sar $$copy/build/sar; \
 	  case $$side in plus) skew=0.4m;; minus) skew=-0.4m;; esac; \
-	  sed -i -e 's/^xpa fold_p gate_p /xpa fold_p gate_skew /' \
+	  sed -i -e 's/^\(xpa [a-z_]* \)gate_p /\1gate_skew /' \
 	    -e "s/^.ends core/vskew gate_skew gate_p $$skew\n.ends core/" $$copy/spice/core.sp; \
-	  grep -q '^vskew' $$copy/spice/core.sp || exit 1; \
+	  grep -q '^vskew' $$copy/spice/core.sp && grep -q '^xpa [a-z_]* gate_skew ' $$copy/spice/core.sp || exit 1; \
 	  cp $(DESIGN) $$copy/build/; \
 	  (cd $$copy && signoff sim $(DESIGN) mismatch --schematic --corner $(SKEW_CORNERS) --samples 0 -j 8 --out build/run) || status=1; \
 	done; \
@@ -94,6 +97,17 @@ solvers: rtl layout $(DESIGN)
 	python3 benches/solvers.py build/solvers/benches/runs build/solvers/reference/runs || status=1; \
 	python3 benches/solvers.py build/solvers/uncapped/runs build/solvers/benches/runs || status=1; \
 	exit $$status
+
+# 50 mismatch samples at each temperature of the mismatch rows, drawn apart from ci's
+# (--seed 21 gives seeds 210001 to 210050)
+tail: rtl layout
+	signoff sim $(CONFIG) mismatch --corner tt --samples 50 --seed 21 -j 8 --out build/tail/run; \
+	status=$$?; python3 benches/samples.py build/tail/run || status=1; exit $$status
+
+# the 40 samples of the mismatch rows at both ends of the chop clock's duty range
+duty: rtl layout
+	signoff sim $(CONFIG) mismatch --corner tt --samples 20 --at duty=0.45,0.55 -j 8 --out build/duty/run; \
+	status=$$?; python3 benches/samples.py build/duty/run || status=1; exit $$status
 
 # the model's final code against offset over the whole trim range, with the tt parameters
 transfer: rtl layout

@@ -137,5 +137,23 @@ meas tran clock_low when v(sar_clock)=$&low rise=1
 meas tran clock_high when v(sar_clock)=$&high rise=1
 let sar_clock_rise_ns = (clock_high - clock_low)*1e9
 echo "sar_clock_rise_ns = $&sar_clock_rise_ns"
+
+* one rise of each delay stage for each calclk rise, at the calibration benches' 1 us step cap
+save v(xdut.early) v(xdut.late)
+tran 20n 1710u 0 1u
+let half = 0.5*v(vdd)[0]
+let last = length(time) - 1
+let before = last - 1
+let calclk_high = v(calclk) gt half
+let calclk_rises = (calclk_high[1,$&last] - calclk_high[0,$&before]) gt 0
+let calclk_edges = mean(calclk_rises)*length(calclk_rises)
+let extra_delay_edges = 0
+foreach node sar_clock xdut.early xdut.late
+  let above = v($node) gt half
+  let rises = (above[1,$&last] - above[0,$&before]) gt 0
+  let extra = abs(mean(rises)*length(rises) - calclk_edges)
+  let extra_delay_edges = extra_delay_edges + (extra gt 0.5)*extra
+end
+echo "extra_delay_edges = $&extra_delay_edges"
 .endc
 .end

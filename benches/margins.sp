@@ -25,7 +25,10 @@ cload out 0 10p
 op
 let phase1_uv = (v(out) - v(ref))/100*1e6
 let level_difference_mv = (v(xamp.xload.mirror) - v(xamp.out1))*1e3
-let sink_margin_v = v(xamp.fold_p) - @m.xamp.xcore.xnsp.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_margin_v = v(xamp.xcore.sink_p) - @m.xamp.xcore.xnsp.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_cascode_margin_v = v(xamp.fold_p) - v(xamp.xcore.sink_p) - @m.xamp.xcore.xnkp.msky130_fd_pr__nfet_01v8[vdsat]
+let pair_margin_v = v(xamp.xcore.common) - v(xamp.xcore.drain_p) - @m.xamp.xcore.xpa.msky130_fd_pr__pfet_01v8[vdsat]
+let pair_cascode_margin_v = v(xamp.xcore.drain_p) - v(xamp.fold_p) - @m.xamp.xcore.xpca.msky130_fd_pr__pfet_01v8[vdsat]
 let ncascode_margin_v = v(xamp.out1) - v(xamp.casc_p) - @m.xamp.xload.xncp.msky130_fd_pr__nfet_01v8[vdsat]
 let pcascode_margin_v = v(xamp.xload.drain_out) - v(xamp.out1) - @m.xamp.xload.xpco.msky130_fd_pr__pfet_01v8[vdsat]
 let load_margin_v = v(vdd) - v(xamp.xload.drain_out) - @m.xamp.xload.xplb.msky130_fd_pr__pfet_01v8[vdsat]
@@ -33,6 +36,9 @@ let tail_margin_v = v(vdd) - v(xamp.xcore.common) - @m.xamp.xcore.xpt.msky130_fd
 let output_margin_v = v(out) - @m.xamp.xstage.xno.msky130_fd_pr__nfet_01v8[vdsat]
 echo "level_difference_mv = $&level_difference_mv"
 echo "sink_margin_v = $&sink_margin_v"
+echo "sink_cascode_margin_v = $&sink_cascode_margin_v"
+echo "pair_margin_v = $&pair_margin_v"
+echo "pair_cascode_margin_v = $&pair_cascode_margin_v"
 echo "ncascode_margin_v = $&ncascode_margin_v"
 echo "pcascode_margin_v = $&pcascode_margin_v"
 echo "load_margin_v = $&load_margin_v"

@@ -8,7 +8,9 @@ rref ref_source ref 20
 rbridge ref inp 1k
 
 * chop stays low (phase 1) until 1160 us
-vchop chop_source 0 pulse(0 {vdd} 1162.5u 10n 10n 4.99u 10u)
+* duty is the high time's share of the period between the 50% points (make duty sweeps it)
+.param duty = 0.5
+vchop chop_source 0 pulse(0 {vdd} 1162.5u 10n 10n {duty*10u - 10n} 10u)
 rchop chop_source chop 1k
 vcalclk calclk_source 0 pulse(0 {vdd} 20u 100n 100n 49.9u 100u)
 rcalclk calclk_source calclk 1k
@@ -57,6 +59,6 @@ echo "trim_code = $&trim_code"
 let search_start = 300u
 let search_edges = 8
 let clock_edges = 13
-source $ROOT/benches/decisions.ctl
 .endc
+.include benches/decisions.ctl
 .end

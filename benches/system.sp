@@ -54,13 +54,13 @@ echo "residual_offset_uv = $&residual_offset_uv"
 echo "ripple_mvpp = $&ripple_mvpp"
 echo "trim_code = $&trim_code"
 
+* record for the datasheet's plots
+wrdata system_record.txt v(out) v(ref)
+
 * every edge of the search, from the settling period's end
 let search_start = 300u
 let search_edges = 8
 let clock_edges = 13
-source $ROOT/benches/decisions.ctl
-
-* record for the datasheet's plots
-wrdata system_record.txt v(out) v(ref)
 .endc
+.include benches/decisions.ctl
 .end

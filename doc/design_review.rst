@@ -177,3 +177,18 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
      - wording
      - Each delay stage is an inverter, a res_high_po and a MIM capacitor, and a Schmitt trigger, so the polarity is true.
      - ``comparator`` bench (``sar_delay_ns``).
+   * - R21
+     - ``benches/decisions.ctl`` measured dec from 150 ns after the evaluating edge to the SAR's edge. With a SAR delay under 150 ns the window ran backwards and ngspice returned 0 with no error, a missing evaluating edge kept the previous edge's value, and the file was sourced inside the control block, where the sign-off command's check of failed measures never read it.
+     - the flip rows could not fail
+     - The calibration decks include ``benches/decisions.ctl`` after their own control block, so a measure that finds nothing voids the run. Each search edge finds its evaluating edge and the SAR's edge from the end of the previous one, with both preset. An edge counts as a flip when it has no evaluating edge before the SAR's edge, when the SAR's edge falls inside the 150 ns settling time, or when a measure finds nothing, and a missing SAR edge counts every edge left.
+     - ``tests/test_decisions.py`` on ``tests/cases/decisions.sp`` (0 flips clean, 1 with a flip, 3 with a 100 ns delay, 1 with a missing evaluating edge, 1 flip and 1 extra clock edge with a missing SAR edge, against 0 for all but the flip with the old file); rows ``decision_flips``, ``decision_flips_mismatch`` and ``model_decision_flips``.
+   * - R22
+     - ``make`` in a fresh clone stopped with "layout of core: there is no file", because the system target built the SAR but not the core's layout, which signoff/vinull.toml names.
+     - the README's first command failed
+     - The system target depends on every layout named by a ``layout`` key of signoff/vinull.toml, read by the Makefile.
+     - ``make`` in a fresh clone with an empty HOME (code 63, 100.002 mV step, 0.168 uV residual at tt), and ``.ci/run``, which runs ``make test`` after ``make clean``.
+   * - R25
+     - rst_n reached the SAR's asynchronous reset from the IP pin, with 100 ns edges through 1 kohm in every bench, while the SDC drove it from a buf_2.
+     - integration fault
+     - rst_n passes a Schmitt trigger with strong feedback and an inverter (``reset_buffer``) before the SAR. The SDC sets a 0.5 ns input transition on rst_n, as on clk, and keeps the buf_2 for cmp alone.
+     - ``reset_buffer`` bench, rows ``reset_edge`` (0.15 to 0.28 ns, at most 0.5 ns) and ``reset_edges`` (0) at the five corners; the flow's rows.

@@ -8,9 +8,9 @@ set_clock_uncertainty -hold 0.05 [get_clocks calclk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# clk comes from the comparator's schmitt buffer
-set_input_transition 0.5 [get_ports clk]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs -no_clocks]
+# clk comes from the comparator's schmitt buffer, rst_n from the reset buffer's
+set_input_transition 0.5 [get_ports {clk rst_n}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports cmp]
 set_load 0.01 [all_outputs]
 
 # the comparator decides after its evaluating edge, which leads the sar's edge by 0.5 to

@@ -50,7 +50,7 @@ def logical_lines(text):
 
 
 def skew_netlist(text, skew_v):
-    """The cell netlist with skew_v in series with the gate of the pair's fold_p side, inside core."""
+    """The cell netlist with skew_v in series with the gate of the pair's gate_p side, inside core."""
     if "gate_skew" in text:
         raise BenchError("the netlist already has a node gate_skew")
     lines = []
@@ -68,7 +68,7 @@ def skew_netlist(text, skew_v):
             inside = False
         elif inside and len(fields) > 5 and words[0][0] in "xm" and words[5] == PAIR_DEVICE:
             drain, gate, source = fields[1:4]
-            if gate == "gate_p" and "fold_p" in (drain, source):
+            if gate == "gate_p" and "common" in (drain, source):
                 fields[2] = "gate_skew"
                 line = " ".join(fields)
                 replaced += 1
@@ -76,7 +76,7 @@ def skew_netlist(text, skew_v):
     if cores != 1 or inside:
         raise BenchError(f"the netlist has {cores} subckt core, or one without .ends")
     if replaced != PAIR_FINGERS:
-        raise BenchError(f"{replaced} pair fingers on gate_p and fold_p, {PAIR_FINGERS} expected")
+        raise BenchError(f"{replaced} pair fingers on gate_p and common, {PAIR_FINGERS} expected")
     return "\n".join(lines) + "\n"
 
 
@@ -121,7 +121,7 @@ def model_code(run, params):
 def options(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--skew", type=skew_value,
-                        help="volts in series with the fold_p side's pair gate, as --skew=2m or --skew=-2m")
+                        help="volts in series with the gate_p side's pair gate, as --skew=2m or --skew=-2m")
     return parser.parse_args(argv)
 
 

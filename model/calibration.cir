@@ -39,13 +39,13 @@ let calibration_done = finished gt high
 echo "transistor_code = $&transistor_code"
 echo "calibration_done = $&calibration_done"
 
+* record for the datasheet's calibration plot
+let code = (v(trim0) gt high) + 2*(v(trim1) gt high) + 4*(v(trim2) gt high) + 8*(v(trim3) gt high) + 16*(v(trim4) gt high) + 32*(v(trim5) gt high) + 64*(v(trim6) gt high)
+wrdata calibration.txt v(out) v(ref) code
+
 * every edge of the search, from the settling period's end
 let search_start = 300u
 let search_edges = 8
 let clock_edges = 11
-source $ROOT/benches/decisions.ctl
-
-* record for the datasheet's calibration plot
-let code = (v(trim0) gt high) + 2*(v(trim1) gt high) + 4*(v(trim2) gt high) + 8*(v(trim3) gt high) + 16*(v(trim4) gt high) + 32*(v(trim5) gt high) + 64*(v(trim6) gt high)
-wrdata calibration.txt v(out) v(ref) code
 .endc
+.include $ROOT/benches/decisions.ctl

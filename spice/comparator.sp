@@ -148,20 +148,30 @@ cwps preset vss 38f
 
 .ends comparator
 
-* rc delay with a schmitt trigger, true polarity
+* rc delay, true polarity
 * res_high_po of w 0.35 (about 1 kohm per um) into a mim plate of side x side
-* the ramp crosses the trigger slowly, so the hysteresis must be wide: with the narrow one of
-* the calclk trigger a step across the threshold left it half switched, and it clocked the sar twice
+* the ramp drives a long-channel inverter, which has one operating point at every ramp level, and the
+* schmitt trigger sees only its sharpened edge. a trigger on the ramp itself sat inside its hysteresis for
+* hundreds of ns, where one time step could leave it half switched and clock the sar twice.
 .subckt comparator_delay input output vdd vss length=250 side=30
 xdp drive input vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdn drive input vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xr drive ramp vss sky130_fd_pr__res_high_po w=0.35 l={length}
 xc ramp vss sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
-xsp1 schmitt_p ramp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsp2 output ramp schmitt_p vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* threshold and gain
+xap sense ramp vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gain near 150, threshold 0.38 vdd
+xan sense ramp vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbp sharp sense vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbn sharp sense vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* schmitt trigger, inverting
+xsp1 schmitt_p sharp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsp2 output sharp schmitt_p vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsp3 schmitt_p output vss vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ strong feedback, wide hysteresis
-xsn2 output ramp schmitt_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsn1 schmitt_n ramp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn2 output sharp schmitt_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn1 schmitt_n sharp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsn3 schmitt_n output vdd vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ strong feedback, wide hysteresis
+
 cwr ramp vss 5f
 .ends comparator_delay

@@ -1,16 +1,18 @@
 .subckt load casc_p casc_n out1 f1b f2b bias_cascn bias_cascp bias_rep balance load_gate vdd vss
 
-* nmos cascode bias: a half-size replica over 59k puts the cascode sources at i r
+* nmos cascode bias: a half-size replica over 70k puts the cascode sources at i r,
+* high enough for the sinks and their cascodes
 xnbd bias_cascn bias_cascn nlevel vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xrnl nlevel vss vss sky130_fd_pr__res_high_po w=0.69 l=124
+xrnl nlevel vss vss sky130_fd_pr__res_high_po w=0.69 l=147
 
 * nmos cascodes, 10 uA each
 * their mismatch moves the fold nodes after the demodulator, so it is not chopped: 160 um2 each
 xncp out1 bias_cascn casc_p vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xncn mirror bias_cascn casc_n vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* pmos cascode bias: the same trick from vdd, 59k leaves the loads 0.3 v
-xrpl vdd plevel vss sky130_fd_pr__res_high_po w=0.69 l=124
+* pmos cascode bias: the same trick from vdd, 114k leaves the loads 0.34 to 0.65 v,
+* so their drain conductance turns a pmos cascode difference into little offset
+xrpl vdd plevel vss sky130_fd_pr__res_high_po w=0.69 l=240
 xpbd bias_cascp bias_cascp plevel vdd sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * pmos cascodes, wide for low vsg at ss and -40 c

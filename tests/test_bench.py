@@ -42,13 +42,14 @@ def core_lines(text):
     return lines[start:end + 1]
 
 
-def test_skew_moves_the_fold_p_fingers():
-    original = extracted_core()
+@pytest.mark.parametrize("drain", ["fold_p", "drain_p"])
+def test_skew_moves_the_gate_p_fingers(drain):
+    original = extracted_core().replace(" fold_p ", f" {drain} ")
     skewed = bench.skew_netlist(original, 2e-3)
     lines = core_lines(skewed)
     fingers = [line for line in lines if " gate_skew " in line and "sky130_fd_pr__pfet_01v8" in line]
     assert len(fingers) == 20
-    assert all("fold_p" in line.split()[1:4] for line in fingers)
+    assert all(drain in line.split()[1:4] and "common" in line.split()[1:4] for line in fingers)
     assert lines[-2] == "vskew gate_skew gate_p 2.000000e-03"
     assert len(skewed.splitlines()) == len(original.splitlines()) + 1
 
