@@ -5,7 +5,7 @@ CROSSINGS := slow,ff_hot_low,ss_hot_low,sf,fs,ss_passives_low,ff_passives_high
 CROSSING_BENCHES := system loop balance bias_loop startup comparator mismatch
 SKEW_CORNERS := tt,fast,$(CROSSINGS)
 
-.PHONY: all rtl layout picture system test margins crossings skew solvers tail duty transfer plots clean
+.PHONY: all rtl layout picture system test margins crossings skew solvers tail duty methods transfer plots clean
 
 all: system
 
@@ -108,6 +108,10 @@ tail: rtl layout
 duty: rtl layout
 	signoff sim $(CONFIG) mismatch --corner tt --samples 20 --at duty=0.45,0.55 -j 8 --out build/duty/run; \
 	status=$$?; python3 benches/samples.py build/duty/run || status=1; exit $$status
+
+# the samples of the mismatch rows, and the same samples at 27 C, at trapezoidal and gear integration
+methods:
+	bash benches/methods.sh 20 8
 
 # the model's final code against offset over the whole trim range, with the tt parameters
 transfer: rtl layout

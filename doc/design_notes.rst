@@ -1,7 +1,7 @@
 Design notes
 ============
 
-The input stage is a PMOS folded cascode whose pair runs near weak inversion at 20 uA a side. CH1 chops the pair's gates, CH2 demodulates between the folding nodes and the NMOS cascode sources, and CH3 exchanges the two PMOS load transistors on their drains. The trim DAC injects at the folding nodes, inside the CH2 envelope, so in amplify mode the trim is chopped together with the offset that it cancels. CH1, the pair and tail, the sinks and CH2 form the cell ``core``, which is drawn and extracted (capacitance only), so every whole-circuit figure from ``signoff run`` or ``signoff sim`` without ``--schematic`` comes from the extracted core with the other blocks as schematics. Each figure below names its source.
+The input stage is a PMOS folded cascode whose pair runs near weak inversion at 20 uA a side. Each pair side drains through a PMOS cascode, and each folding sink through an NMOS cascode, so the folding nodes have a high impedance on the core's side. CH1 chops the pair's gates, CH2 demodulates between the folding nodes and the NMOS cascode sources, and CH3 exchanges the two PMOS load transistors on their drains. The trim DAC injects at the folding nodes, inside the CH2 envelope, so in amplify mode the trim is chopped together with the offset that it cancels. CH1, the pair, its cascodes and the tail, the sinks with their cascodes and bias, and CH2 form the cell ``core``, which is drawn and extracted (capacitance only), so every whole-circuit figure from ``signoff run`` or ``signoff sim`` without ``--schematic`` comes from the extracted core with the other blocks as schematics. Each figure below names its source.
 
 Operating point
 ---------------
@@ -23,18 +23,26 @@ The table gives the sizes that set the design and the reason for each. Currents 
      - 320/1, 8 fingers of the bias diode
      - 40 uA
      - VDsat near 0.07 V
+   * - pair cascodes
+     - 200/0.5 a side, 4 fingers
+     - 20 uA
+     - gates on vss; with the inputs at the 0.3 V reference the pair keeps about 0.23 V of VSD
    * - folding sinks
-     - 100/4 a side, 13 fingers
+     - 98.15/4 a side, 13 fingers
      - 32.5 uA
-     - gm/ID near 16, VDsat near 0.13 V, 400 um2
+     - gm/ID near 16, VDsat near 0.13 V; fingers of 7.55 um against the diode's 7.7 um, because the sinks run at the diode's VDS
+   * - sink cascodes
+     - 100.1/0.5 a side, 13 fingers
+     - 32.5 uA
+     - gates 35 kohm above the sink gate in the sinks' own 5 uA reference, with a replica cascode on the diode
    * - NMOS cascodes
      - 80/2
      - 10 uA
-     - their mismatch acts after the demodulator (see failure 8)
+     - their mismatch acts after the demodulator (failures 8 and 23); the 70 kohm bias line sets their sources
    * - PMOS loads
      - 20/2
      - 10 uA
-     - moderate inversion, VDsat near 0.16 V below a 0.3 V drop
+     - moderate inversion, VDsat near 0.16 V below a drop of 0.34 to 0.65 V set by the 114 kohm cascode bias line
    * - PMOS cascodes
      - 100/1
      - 10 uA
@@ -61,7 +69,7 @@ The trim step is two unit currents. The SAR keeps a bit when out is above ref, s
 Recorded design runs
 --------------------
 
-``make margins`` (schematic, choppers static, code 64) at commit e14f732:
+``make margins`` (schematic, choppers static, code 64) on the tree of commit 0fd79b4:
 
 .. list-table::
    :header-rows: 1
@@ -71,45 +79,59 @@ Recorded design runs
      - slow
      - fast
    * - level difference dV (mV)
-     - 1.12
+     - 1.17
      - 5.36
-     - -1.87
+     - -1.78
    * - sinks, VDS - VDsat (V)
-     - 0.19
-     - 0.15
-     - 0.21
-   * - NMOS cascodes, VDS - VDsat (V)
-     - 0.29
-     - 0.42
-     - 0.18
-   * - PMOS cascodes, VSD - VDsat (V)
-     - 0.80
-     - 0.68
-     - 0.93
-   * - PMOS loads, VSD - VDsat (V)
+     - 0.07
+     - 0.05
+     - 0.08
+   * - sink cascodes, VDS - VDsat (V)
+     - 0.11
+     - 0.09
      - 0.13
-     - 0.10
-     - 0.15
+   * - pair, VSD - VDsat (V)
+     - 0.18
+     - 0.19
+     - 0.17
+   * - pair cascodes, VSD - VDsat (V)
+     - 0.58
+     - 0.82
+     - 0.39
+   * - NMOS cascodes, VDS - VDsat (V)
+     - 0.23
+     - 0.38
+     - 0.12
+   * - PMOS cascodes, VSD - VDsat (V)
+     - 0.56
+     - 0.54
+     - 0.62
+   * - PMOS loads, VSD - VDsat (V)
+     - 0.37
+     - 0.23
+     - 0.46
    * - tail, VSD - VDsat (V)
      - 0.51
-     - 0.22
+     - 0.21
      - 0.78
    * - output NMOS, VDS - VDsat (V)
      - 0.20
-     - 0.22
+     - 0.23
      - 0.17
    * - static offset, phase 1 (uV)
-     - -163.5
-     - -138.3
-     - -174.8
+     - -136.1
+     - -117.9
+     - -144.1
    * - static offset, phase 2 (uV)
-     - 163.3
-     - 137.4
-     - 175.2
+     - 136.1
+     - 117.8
+     - 144.1
    * - unchopped offset (uV)
-     - -0.10
-     - -0.46
-     - 0.15
+     - -0.01
+     - -0.05
+     - 0.03
+
+The sinks sit 0.05 to 0.08 V above VDsat, under the 0.1 V kept elsewhere. That is intended. A cascoded sink takes its current from the replica branch, whose diode runs at the same VDS behind its own replica cascode, and its output conductance from the cascode, so the bottom device may sit near VDsat. At ff, out1 less the three stacked VDsat values leaves about 0.3 V for three margins, so 0.1 V each is not available there.
 
 The static offsets include the half-step shift of the amplify mode, which chopping removes with the rest.
 
@@ -120,9 +142,11 @@ Layout
 
 ``layout/core.tcl`` draws the core in Magic from the kit's device generators and its own straight wires (metal 2 horizontal, metal 3 vertical), and ``make layout`` writes ``build/layout/core.gds``.
 
-The pair is two abutted rows of 22 fingers of 50/1, each with a dummy finger at both ends. Its drain columns run ABBA in one row and BAAB in the other, so the two sides share one centroid. The sources and the dummies reach a guard ring that is also the well tap, because the pair's n-well sits on the common node, apart from the vdd well of the tail and the switches. The sinks are two rows of 14 fingers of 7.7/4, interleaved p and n with the two-finger diode in the middle. They have no end dummies, because 13 fingers a side is odd and each row has to end on drain columns, so a dummy would sit on a fold node. The tail is 9 fingers with the diode finger at one end. CH1 and CH2 are single-finger switches, and the right half of each is the mirror of the left with the p and n nets exchanged, so each switch of a pair sees the same wiring.
+The pair is two abutted rows of 22 fingers of 50/1, each with a dummy finger at both ends. Its drain columns run ABBA in one row and BAAB in the other, so the two sides share one centroid. The sources and the dummies reach a guard ring that is also the well tap, because the pair's n-well sits on the common node, apart from the vdd well of the tail and the switches. Beside each pair row sits one two-finger unit of each pair cascode (50/0.5 a finger), in the pair's well and sharing its ring, a|b in the lower row and b|a in the upper one, with the gates strapped to vss. Two metal 3 trunks join the two rows' drains on drain_p and drain_n.
 
-``signoff run signoff/core.toml`` gives zero DRC errors (KLayout's deck and Magic's rules), an LVS match of 31 devices and 19 ports, an area of 9352.6 um2 and 1092 fF of wiring capacitance. By net, in the extracted netlist of that run:
+The sinks are two rows of fingers of 7.55/4, interleaved p and n, each row split into three aligned units with the two-finger diode (7.7/4) as the middle unit of the upper row, so the diode does not share diffusion with the narrower sink fingers. The sinks have no end dummies, because 13 fingers a side is odd and each row has to end on drain columns, so a dummy would sit on a fold node. The sink cascodes are two rows of units to the right of the sinks, in the sinks' finger order, with the replica cascode in the upper row under the diode. The 35 kohm drop of the sink bias is two res_high_po bodies of 1/52.5 in series, standing at the right edge, because one straight 105 um body with its ring would have widened the core. The tail is 9 fingers with the diode finger at one end. CH1 and CH2 are single-finger switches, and the right half of each is the mirror of the left with the p and n nets exchanged, so each switch of a pair sees the same wiring.
+
+``signoff run signoff/core.toml`` on the tree of commit 0fd79b4 gives zero DRC errors (KLayout's deck and Magic's rules), an LVS match of 38 devices and 19 ports, an area of 10745.7 um2 (85.3 by 126.0 um, 14.9% more than the core without cascodes) and 1388 fF of wiring capacitance. By net, in the extracted netlist of that run:
 
 .. list-table::
    :header-rows: 1
@@ -130,27 +154,19 @@ The pair is two abutted rows of 22 fingers of 50/1, each with a dummy finger at 
    * - net
      - wiring (fF)
    * - common
-     - 624
-   * - vss
-     - 487
+     - 734
+   * - drain_p, drain_n
+     - 190, 187
+   * - sink_gate
+     - 103
    * - fold_p, fold_n
-     - 176, 175
-   * - gate_n, gate_p
-     - 163, 160
-   * - vdd
-     - 151
+     - 73, 71
+   * - sink_p, sink_n
+     - 60, 58
    * - bias_sink
-     - 96
-   * - bias_tail
-     - 52
-   * - inp, inn
-     - 17 each
-   * - ref
-     - 15
-   * - clocks
-     - 2 to 7 each
+     - 31
 
-The schematic had estimated 20 fF on each gate and 30 fF on each fold node and on the common node, so the drawn wiring is several times heavier. The loop figures barely moved. In the same configuration the extracted core gives a DC gain of 119.62, 119.25 and 117.12 dB at tt, slow and fast. The ``loop`` bench of signoff/vinull.toml with the extracted core gives 88.17, 92.31 and 86.32 deg of phase margin at 1.810, 1.323 and 2.546 MHz, and with ``--schematic`` at tt it gives 88.46 deg at 1.813 MHz. ``layout/picture.py`` draws ``doc/core_layout.png`` from the built GDS.
+The fold nodes carry less wiring than before (176 and 175 fF), because the pair's long drain straps now sit on drain_p and drain_n, behind the cascodes. In the same configuration the extracted core gives a DC gain of 140.78, 138.41 and 137.50 dB at tt, slow and fast, against 119.62, 119.25 and 117.12 dB without the cascodes. ``layout/picture.py`` draws ``doc/core_layout.png`` from the built GDS.
 
 Wire loads
 ----------
@@ -489,7 +505,7 @@ Comparator
 
 The comparator reads the sign of out - ref while the amplifier runs open loop in calibration. A static PMOS preamplifier (20/1 pair, NMOS mirror, 2.5 uA at tt from a 0.42/4 tail that cal switches on) and a gain stage built from copies of its mirror drive two equal inverters, whose complementary full-swing outputs are the gates of a PMOS-input StrongARM. The gates on out never switch, so nothing kicks out, which sits on 10 pF behind 35 to 57 kohm in calibration. The StrongARM's own kick lands on two equal low impedances, so it is common mode, and its pair is either fully on or off at every corner. A NAND SR latch, whose set inputs are gated by the evaluate phase, follows the StrongARM. In each NAND the set input drives the bottom device of the stack, so a rising set input never joins the held output to a discharged stack node (failure 17).
 
-The comparator also makes the SAR's clock. One Schmitt trigger buffers calclk, and three delay stages follow it, each an inverter, a res_high_po of width 0.35 um and a MIM capacitor, and a Schmitt trigger, so each keeps the clock's polarity. The sequence of each calibration period is:
+The comparator also makes the SAR's clock. One Schmitt trigger buffers calclk, and three delay stages follow it. Each is an inverter, a res_high_po of width 0.35 um and a MIM capacitor, a long-channel inverter (0.42/1 devices) that reads the ramp, a second inverter that sharpens its edge, and a Schmitt trigger, so each keeps the clock's polarity. The long-channel inverter has one operating point at every ramp level (gain 100 to 160 at its threshold, 0.61 to 0.76 V over the corners), so the trigger never waits inside its hysteresis on a slow ramp (failure 24). The sequence of each calibration period is:
 
 .. list-table::
    :header-rows: 1
@@ -503,10 +519,10 @@ The comparator also makes the SAR's clock. One Schmitt trigger buffers calclk, a
    * - S
      - 0.5 to 1 us (350 um of resistor, 30 x 30 um of MIM)
      - sar_clock rises, the SAR samples dec while the StrongARM and the SR latch's set input still drive it, and applies the next trial code
-   * - S + 70 to 150 ns
+   * - S + 67 to 150 ns
      - 
      - the StrongARM resets and the SR latch holds; the out1 preset opens
-   * - S + 0.8 to 1.5 us
+   * - S + 0.79 to 1.5 us
      - 
      - the preset closes, and the trial settles for the rest of the period
    * - E + 50 us
@@ -533,6 +549,96 @@ Mismatch draws
 --------------
 
 The kit draws each device's mismatch in netlist order, so a numbered sample is a different circuit once a device is added or removed. Figures of single samples quoted below belong to the netlist of their run.
+
+Residual after the demodulator
+------------------------------
+
+Chopping removes every offset inside the CH2 envelope, and what is left is the unchopped offset U, the mean of the two chop phases' static offsets. A threshold difference of the NMOS cascodes moves casc_p against casc_n, CH2 puts that difference on the fold nodes in both phases, and the fold-node conductance turns it into a current that the loop refers to the input as dV times g_fold / gm of the pair, in the same sign in both phases. A difference of the PMOS cascodes does the same through the load pair's drain conductance. The ``sensitivity`` bench puts 1 mV on the threshold of one device at a time (added to the delvto that the kit's models set themselves), reads U from two static operating points closed loop at code 64, and prints each device's U per mV. ``benches/sensitivity.py`` prints the worst of the 25 devices of the load and the output stage. The operating points are solved with reltol 1e-6, because U is read through a gain of 100.
+
+.. list-table::
+   :header-rows: 1
+
+   * - uV of U per mV (worst of the pair of devices)
+     - tt
+     - slow
+     - fast
+     - tt, 1.62 V, -40 C
+     - tt, 1.62 V, 85 C
+   * - NMOS cascodes, without the cascoded pair and sinks
+     - 9.36
+     - 11.04
+     - 8.64
+     -
+     -
+   * - PMOS cascodes, without
+     - 2.51
+     - 3.60
+     - 2.13
+     -
+     -
+   * - NMOS cascodes, commit 0fd79b4
+     - 0.56
+     - 0.93
+     - 0.46
+     - 0.91
+     - 0.51
+   * - PMOS cascodes, commit 0fd79b4
+     - 0.62
+     - 0.94
+     - 0.54
+     - 0.95
+     - 0.78
+   * - every other device after CH2, commit 0fd79b4
+     - under 0.011
+     - under 0.022
+     - under 0.01
+     - under 0.016
+     - under 0.012
+
+The figures without the cascodes are from the bench on the tree of commit fb0ecf9 (schematic), and those of commit 0fd79b4 with the extracted core, and 0.60 and 0.65 uV/mV at fs and sf. The sinks' drain conductance (3.1 uS at tt, with VDS near 0.29 V and VDsat near 0.10 V) set most of g_fold, and the L 1 pair (0.76 uS) the rest, against the pair's gm of 344 uS. Three attempts led to the stack of commit 0fd79b4, each tried on a copy of the tree (schematic, tt):
+
+1. Sinks at 200/8 and a load pair at 40/4, for less drain conductance at the same VDsat. The NMOS cascodes fell only to 7.15 and the PMOS cascodes to 2.06 uV/mV, because a sky130 NMOS at L 8 still has about 1.4 uS at 31.7 uA (a DC sweep of the sink alone, VDS up to 0.6 V), and the loads had only 0.28 V.
+2. Cascodes on the pair (gates on vss) and on the sinks, with the sink cascodes' gates on the sink gate. The bottom sinks fell to 0.05 V of VDS, deep in triode, the cascodes gave no gain over them, and the NMOS cascodes rose to 9.66 uV/mV.
+3. The sink cascodes' gates 35 kohm above the sink gate in the sinks' own reference branch, with a replica cascode on the diode, the fold nodes raised by a 70 kohm NMOS cascode bias line, and the loads given 0.34 to 0.65 V by a 114 kohm PMOS cascode bias line. This is the stack as built. A 40/4 load pair would lower the PMOS cascodes further, but it took the balance loop's margin to 51.5 deg at tt, so the load pair stays 20/2.
+
+The cascoded sinks change the sink current, because the bottom devices now run at the diode's VDS instead of about 0.3 V below it, and they carried 0.6 uA more a side. The sink fingers are 7.55 um against the diode's 7.7 um, which brings the supply current at tt back to 271.74 uA (schematic). The noise at tt fell from 25.2 to 24.3 nV/rtHz.
+
+With 114 kohm the PMOS cascode bias line leaves its NMOS sink in the bias block about 60 to 80 mV of VDS at 1.62 V, where that line carries 16 to 22% less, so at low supply the load's level is set by the line's current and not by the resistor. The line clamps itself and the sensitivity at slow stays at 0.94 uV/mV.
+
+The 40 mismatch samples of the CI rows (signoff sim of the mismatch bench on the tree of commit 0fd79b4, extracted core) give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - temperature
+     - worst pre-chop (uV)
+     - worst residual (uV)
+     - rms residual (uV)
+     - samples over 5 uV
+   * - -40 C, before (CI run at commit fb0ecf9)
+     - 111.31
+     - 12.28
+     - 6.02
+     - 10
+   * - 85 C, before
+     - 101.94
+     - 10.06
+     - 4.68
+     - 6
+   * - -40 C, commit 0fd79b4
+     - 84.44
+     - 4.23
+     - 1.97
+     - 0
+   * - 85 C, commit 0fd79b4
+     - 86.08
+     - 3.43
+     - 1.59
+     - 0
+
+The samples are new draws, because the added devices change the order of the kit's mismatch draw (Mismatch draws, above). ``benches/samples.py`` prints these tables from a run's folder.
+
+``make tail`` (50 further samples at each temperature, seeds 210001 to 210050) and ``make duty`` (the 40 samples with the chop duty at 45 and 55%) were written with this stack but have not been run on it. On this machine a mismatch run took 10 to 12 minutes of wall time with eight side by side, so the 180 runs did not fit beside the clean-clone CI run. A duty D leaves about (2D - 1) times the pre-chop offset in the residual, so with the 86 uV of the worst sample 45 or 55% is estimated to add about 9 uV. ``make methods`` ran with 2 samples a temperature (failure 24), and its 126-run form has not been run.
 
 Start-up
 --------
@@ -680,10 +786,118 @@ From the clean-clone CI run at commit 0dca845:
 
 The setup slack is what the logic leaves of the 250 ns between cmp's settling and the edge. The worst hold path at both corners is sync_first to sync_second. rst_n passes only the port buffer that the flow puts on every input, and the hold repair added one delay cell, on sync_second's net to the search flops' reset pins, for their removal check. In the CI run the hardened SAR has 1041 um2 of cell area, and the hold repair inserted that one buffer.
 
+Reset buffer
+------------
+
+rst_n now passes ``reset_buffer`` before the SAR's adc_bridge. An inverting Schmitt trigger with 0.84/0.15 feedback devices, as in the comparator's delay stages, is followed by an inverter of 1.68/0.84, which drives the SAR's rst_n pin. The wide hysteresis suits a reset pin that may ramp slowly. The buffer is estimated to sit beside the SAR's rst_n pin, 20 um away as dec and sar_clock are. With the 14.4 um from the pin to the port buffer in the routed DEF (metal 1, 2 and 3) at 0.15 fF/um, and the 2.2 fF input of the port buffer (sky130_fd_sc_hd__clkdlybuf4s15_1 in the typical Liberty), reset_n carries 7 fF. The Schmitt trigger's output carries 2 fF.
+
+``benches/reset_buffer.sp`` drives rst_n through 1 kohm with 100 ns edges, 1 us ramps, 10 us ramps, and 10 us ramps with 100 mV of 5 MHz ripple. The load is the flow's port buffer on rst_n, clkdlybuf4s15_1 from the kit's netlist, with 8 fF on its output for the two synchronizer flops' reset pins (3.6 fF each) and their 7.5 um of route. The block's own 7 fF also counts that buffer's input, so the load is 2.2 fF heavier than the circuit's. The edges are read in a transient of 7 us with a 20 ps step cap, since the default step put the output's whole switching inside one 2.4 ns step and read 0.85 to 0.99 ns. Steps of 10 and 5 ps changed the rise by under 2 ps. The ramps run in a second transient with a 1 ns cap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst 10 to 90 percent edge (ns)
+     - delay from rst_n (ns)
+     - hysteresis (mV)
+     - extra edges
+   * - tt
+     - 0.191
+     - 26.7
+     - 642
+     - 0
+   * - slow
+     - 0.284
+     - 32.6
+     - 740
+     - 0
+   * - fast
+     - 0.154
+     - 23.3
+     - 659
+     - 0
+   * - fs
+     - 0.184
+     - 30.9
+     - 646
+     - 0
+   * - sf
+     - 0.201
+     - 22.6
+     - 640
+     - 0
+
+The slowest edge is the falling one on a 1 us ramp, and every edge is within the SDC's 0.5 ns, measured at 10 to 90 percent, wider than the Liberty's 20 to 80 percent. A copy of the bench's tt run with the two feedback devices taken out gave 8 extra edges on the ramps and a worst edge of 3.49 ns. The tt run without a step cap on the ramps, with a 100 ns cap, and with gear integration and no cap gave 0 extra edges each.
+
+In ``flow/constraint.sdc`` clk and rst_n have a 0.5 ns input transition, and the buf_2 driving cell stays on cmp alone. rst_n is still a false path, so its transition sets only the slew into its port buffer. ``signoff sim signoff/vinull.toml flow`` gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - router violations
+     - 0
+   * - setup slack, slow (ns)
+     - 248.61
+   * - hold slack, slow (ns)
+     - 0.6505
+   * - setup slack, fast (ns)
+     - 249.51
+   * - hold slack, fast (ns)
+     - 0.1736
+   * - cell area (um2)
+     - 1041, 30 percent utilization
+
+These are the figures of the CI run at commit 0dca845. The final SDC holds the 0.5 ns transition on rst_n, and the final report has no slew, capacitance or fanout violation. The flow puts clkdlybuf4s15_1 on rst_n (input3), which drives both synchronizer flops, and its hold repair again adds one dlygate4sd3_1 after sync_second. ``make -C rtl bench`` gave 272 cases and 0 failures, and ``make -C rtl reset`` 0 unknown outputs.
+
+Decision flips
+--------------
+
+``benches/decisions.ctl`` is now included with ``.include`` after the control block of the system, mismatch and model calibration decks, which set search_start, search_edges and clock_edges in their own block. ngspice runs the two control blocks in order, and signoff reads the included lines as part of the deck, where a failed measure that other lines use voids the run. For each search edge the evaluating edge and the SAR's edge are both found from the end of the previous edge, with their values preset to 0, so a measure that finds nothing no longer keeps the previous edge's value.
+
+``tests/cases/decisions.sp`` builds the nodes ``xdut.xlatch.evaluate``, ``xdut.sar_clock`` and ``xdut.dec`` from PWL sources, with three search edges, and ``tests/test_decisions.py`` runs ngspice on it for each case, with its parameters set after the defaults. A missing ngspice fails the tests.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - flips, new file
+     - extra clock edges, new file
+     - flips, old file
+   * - clean
+     - 0
+     - 0
+     - 0
+   * - a 50 ns flip inside the second window
+     - 1
+     - 0
+     - 1
+   * - SAR delay of 100 ns
+     - 3
+     - 0
+     - 0
+   * - second evaluating edge missing
+     - 1
+     - 0
+     - 0
+   * - last evaluating edge missing (failed measure)
+     - 1
+     - 0
+     - 0
+   * - last SAR edge missing (failed measure)
+     - 1
+     - 1
+     - 0
+
+Run as a signoff bench at tt, the case with the last evaluating edge missing was voided with "the measure evaluation found nothing, and other figures rest on it", while the same deck that sourced the old file printed 0 flips and passed. The model bench already stops on any ``Error`` line of its decks, which includes a failed measure.
+
+On the tree with R21, R22 and R25 (extracted core, tt, this machine's ngspice), the system bench gave 0 flips and 0 extra clock edges, with the SAR's edge 585 to 667 ns after each evaluating edge. The nominal mismatch bench gave code 63, 36.65 uV before chopping, 0.173 uV residual offset, 0 flips and 0 extra clock edges in 5 min 6 s. The model bench gave codes 63 and 63 (0 LSB), 0 flips and 0 extra clock edges.
+
 Solver settings
 ---------------
 
-The calibration benches (system, mismatch and the model bench's calibration deck) and the trial and comparator benches run at ngspice's default tolerances with the time step capped at 1 us. ``make solvers`` checks that the calibration does not depend on that choice. It runs the system bench at the five corners, the nominal mismatch bench at every corner and crossing of ``signoff/design/runs.toml``, and the first 5 mismatch samples at each temperature, once as the benches stand and once in a copy of the tree with the tight reference (reltol 1e-4, chgtol 0.1 fC, 100 ns steps), and prints the two side by side (``benches/solvers.py``). It fails on a code that differs, a pre-chop offset more than 5 uV or a residual more than 0.5 uV from the reference, or a decision flip. On the tree of commit 0dca845 (extracted core, this machine's ngspice):
+The calibration benches (system, mismatch and the model bench's calibration deck) and the trial bench run at ngspice's default tolerances with the time step capped at 1 us. The comparator bench's decision run takes steps of at most 10 ns, and a second run of the same sequence at the 1 us cap counts the delay stages' edges. ``make solvers`` checks that the calibration does not depend on that choice. It runs the system bench at the five corners, the nominal mismatch bench at every corner and crossing of ``signoff/design/runs.toml``, and the first 5 mismatch samples at each temperature, once as the benches stand and once in a copy of the tree with the tight reference (reltol 1e-4, chgtol 0.1 fC, 100 ns steps), and prints the two side by side (``benches/solvers.py``). It fails on a code that differs, a pre-chop offset more than 5 uV or a residual more than 0.5 uV from the reference, or a decision flip. On the tree of commit 0dca845 (extracted core, this machine's ngspice):
 
 .. list-table::
    :header-rows: 1
@@ -1250,3 +1464,5 @@ Failures and fixes
 20. **Slow trial after a run of drops.** In calibration the Miller branch is open, so stage 1 drives out1 as a bare high-impedance node. With out at the low rail for several trials, out1 sat near the top of its range, and a trial worth half a step (about 35 nA of net current at slow) took longer than the 50 us before evaluation to bring out back through ref, so the search could end one code low (``make skew``, slow, +0.4 mV, code 65 with 135.8 uV), and 2 of the 8 samples of ``model_agreement_mismatch`` ended one code below the model. Each trial now has about 99 us, and out1 is preset near its decision level at the start of each trial (Comparator, above). The ``trial`` bench shows a quarter-step trial after five trials at the other rail deciding correctly at every corner.
 21. **Calibration that depended on the solver's step.** The SAR sampled the SR latch's held, undriven node at the calclk edge where the StrongARM reset and the DAC switched, and with ngspice's defaults and a 1 us step cap the nominal circuit at ff, 1.62 V, 85 C ended at code 55 with 1592 uV before chopping. The tight settings that hid it (reltol 1e-4, chgtol 0.1 fC, 100 ns steps) cost about four times the CPU. The comparator now evaluates from the rising edge and the SAR samples 0.5 to 1 us later, while the StrongARM drives dec, and the benches run at the defaults with a 1 us cap (Solver settings, below).
 22. **Two SAR clock edges from one calclk edge.** The first cut of the SAR clock's delay used the narrow-hysteresis Schmitt trigger of the calclk input after its RC ramp. In mismatch samples 7 and 8 of the model bench at tt and 1.62 V, one step across the trigger's threshold left it half switched, and sar_clock rose at 120.43 and again at 120.59 us, so the synchronizer released one period early and the search started on the second edge. The ramp crosses the threshold slowly, so the delay stages' Schmitt triggers now have strong feedback (0.84/0.15 devices) and a wide hysteresis, and the same sample gives one edge per calclk edge. The calibration benches count the SAR clock's edges against the calclk edges (rows ``sar_clock_edges``, ``sar_clock_edges_mismatch`` and ``model_sar_clock_edges``).
+23. **Stretch row missed in 16 of 40 samples.** The residual followed the unchopped offset U of the devices after CH2, about 1.2 |U| + 0.3 uV sample by sample, and the NMOS cascodes gave 9.4 uV of U per mV of threshold difference at tt because the sinks' drain conductance at 0.29 V of VDS set the fold-node conductance. The pair and the sinks are now cascoded inside the CH2 envelope and the loads have more VDS (Residual after the demodulator, above, with the three attempts). The worst of the 40 samples is 4.23 uV.
+24. **A SAR clock pulse made inside the delay's Schmitt trigger.** In CI's mismatch sample 9 at tt, 1.62 V and 27 C (commit fb0ecf9) sar_clock had an 18 ns pulse 0.42 us after a calclk edge, after calibration. The saved nodes showed the trigger's output jump from 0 to 1.29 V in one 35 ns step with the ramp at 0.87 V, 0.3 V above the trigger's falling threshold, and fall back within 18 ns. The ramp crossed the trigger's wide hysteresis (0.58 to 1.15 V) at about 1 V/us, so for about 0.5 us of every edge the trigger had two stable states, and one time step could end in either. The comparator alone, run 20 times at each method with different step sequences, gave extra edges in 12 of 20 runs at trapezoidal and 1 of 20 at gear, so gear was no cure. A long-channel inverter now reads the ramp and a second inverter sharpens its edge before the trigger, which gave 0 of 20 at both methods, and the same deck of sample 9 gives one edge per calclk edge at code 66. The delays moved by under 150 ns and stay in their ranges (sar_delay_ns 627, 822 and 506 ns at tt, slow and fast). Longer resistors to move the fast corner further from the lower ends of its ranges lost four held decisions at slow, in the step where evaluation ended and the SR latch let go, the held-latch hazard of failure 17, so the lengths stay. ``benches/methods.sh`` with 2 samples at -40, 27 and 85 C and the nominal circuit at both methods (18 runs, on the circuit of commit 0fd79b4) gave 0 extra clock edges, 0 decision flips and the same code at both methods in every run.

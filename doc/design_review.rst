@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. The reviewers worked concrete cases through it by hand and reported faults that they could show, and a second reading of the plan and the specification added two more cases (S1 and S2). A later review of the netlists and waveforms found R9 to R12, and the plan as changed for them was reviewed again by a reviewer who had no part in it (V1 to V5). A review of the circuit that first signed off found R13 to R19, and the calibration timing changed for them was reviewed by a reviewer who had no part in it (T1 to T5). The table keeps each case, its severity, the fix taken in the design and the run that covers it. A run marked *later* belongs to work that is not built yet and is listed in ``signoff/pending``.
+The plan was reviewed before any circuit was designed. The reviewers worked concrete cases through it by hand and reported faults that they could show, and a second reading of the plan and the specification added two more cases (S1 and S2). A later review of the netlists and waveforms found R9 to R12, and the plan as changed for them was reviewed again by a reviewer who had no part in it (V1 to V5). A review of the circuit that first signed off found R13 to R19, and the calibration timing changed for them was reviewed by a reviewer who had no part in it (T1 to T5). A review of the next commit found R20 to R25, and the cascoded input stage built for R20 was reviewed by a reviewer who had no part in it (C1 to C7). The table keeps each case, its severity, the fix taken in the design and the run that covers it. A run marked *later* belongs to work that is not built yet and is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -177,6 +177,11 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
      - wording
      - Each delay stage is an inverter, a res_high_po and a MIM capacitor, and a Schmitt trigger, so the polarity is true.
      - ``comparator`` bench (``sar_delay_ns``).
+   * - R20
+     - The unchopped offset U, the mean of the two chop phases' static offsets, followed the devices after CH2. A threshold difference of the NMOS cascodes moved the fold nodes through CH2 and drove a current through the fold-node conductance, mostly the sinks' (3.1 uS at tt against the pair's gm of 344 uS), and a difference of the PMOS cascodes did the same through the load pair. ``sensitivity`` gave 9.35, 11.04 and 8.64 uV of U per mV on an NMOS cascode at tt, slow and fast, and 2.51, 3.60 and 2.13 on a PMOS cascode, and the chopped residual followed U in every sample (worst 12.28 uV and rms 6.0 uV at -40 C over the 40 samples of the CI run at commit fb0ecf9).
+     - the stretch row missed in 16 of 40 samples
+     - Each pair side drains through a PMOS cascode with its gate on vss, and each sink through an NMOS cascode biased from the sinks' own 5 uA reference by a 35 kohm drop (a wide-swing cascode mirror with a replica cascode on the diode). The NMOS cascode bias resistor is 70 kohm instead of 59, so the fold nodes leave room for both, and the PMOS one 114 kohm, so the load pair has 0.34 to 0.65 V. The core is redrawn with the new devices.
+     - ``sensitivity`` bench, rows ``sensitivity`` (every corner) and ``sensitivity_low_supply`` (1.62 V at -40 and 85 C), worst device at most 0.95 uV/mV; the 40 mismatch samples (worst residual 4.23 uV, rms 1.97 and 1.59 uV at -40 and 85 C, extracted core, commit 0fd79b4); ``make tail``.
    * - R21
      - ``benches/decisions.ctl`` measured dec from 150 ns after the evaluating edge to the SAR's edge. With a SAR delay under 150 ns the window ran backwards and ngspice returned 0 with no error, a missing evaluating edge kept the previous edge's value, and the file was sourced inside the control block, where the sign-off command's check of failed measures never read it.
      - the flip rows could not fail
@@ -187,8 +192,53 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
      - the README's first command failed
      - The system target depends on every layout named by a ``layout`` key of signoff/vinull.toml, read by the Makefile.
      - ``make`` in a fresh clone with an empty HOME (code 63, 100.002 mV step, 0.168 uV residual at tt), and ``.ci/run``, which runs ``make test`` after ``make clean``.
+   * - R23
+     - A DC offset inside the chopping envelope survives demodulation as (2D - 1) times itself, so the residual moves by about a tenth of the pre-chop offset for every 5% of duty error. In CI's mismatch sample 6 at 1.62 V and -40 C (commit 0dca845, 111 uV before chopping) the residual was 24.3 uV at 55% and 36.4 uV at 60%.
+     - operating condition not stated
+     - Open. The mismatch bench takes the chop duty as a parameter (``duty``, 0.5 in CI) and ``make duty`` runs the 40 samples at 45 and 55%. The cascoded stack lowers the worst pre-chop offset of the 40 samples to 86 uV and the worst residual to 4.23 uV, so 45 to 55% is estimated to add about 9 uV. The datasheet states 50% until ``make duty`` has run.
+     - ``make duty`` (not yet run on this circuit).
+   * - R24
+     - In CI's mismatch sample 9 at tt, 1.62 V and 27 C the SAR's clock had an 18 ns pulse 0.42 us after a calclk edge and its real edge 0.24 us later. The delay stages' Schmitt triggers read the RC ramp directly and sat inside their hysteresis for about 0.5 us of every edge, where one time step could end in either state, with either integration method (12 of 20 runs of the comparator alone with extra edges at trapezoidal, 1 of 20 at gear).
+     - a pulse during the search adds a SAR step
+     - Each delay stage reads its ramp with a long-channel inverter (0.42/1 devices, gain 100 to 160 at the threshold) and a second inverter, so the Schmitt trigger sees an edge of about a nanosecond. The resistors and plates are unchanged and the delays stay within their ranges. The calibration benches keep trapezoidal integration.
+     - the comparator alone, 0 of 20 runs with extra edges at either method; ``comparator`` bench row ``delay_edges`` (rises of sar_clock, early and late beyond those of calclk at a 1 us step cap) at every corner; rows ``sar_clock_edges``, ``sar_clock_edges_mismatch`` and ``model_sar_clock_edges``; ``benches/methods.sh``.
    * - R25
      - rst_n reached the SAR's asynchronous reset from the IP pin, with 100 ns edges through 1 kohm in every bench, while the SDC drove it from a buf_2.
      - integration fault
      - rst_n passes a Schmitt trigger with strong feedback and an inverter (``reset_buffer``) before the SAR. The SDC sets a 0.5 ns input transition on rst_n, as on clk, and keeps the buf_2 for cmp alone.
      - ``reset_buffer`` bench, rows ``reset_edge`` (0.15 to 0.28 ns, at most 0.5 ns) and ``reset_edges`` (0) at the five corners; the flow's rows.
+   * - C1
+     - The drawn core was the old circuit, and the skew tools found the pair by its fold_p drain, which is now drain_p, so ``make skew`` would have run with no skew and the model's skew benches would have failed.
+     - blocks landing
+     - The core is redrawn (``layout/core.tcl``, 38 devices). The model bench and ``make skew`` find the pair's fingers by gate_p and the common source, and ``make skew`` stops unless a pair line carries gate_skew.
+     - ``core.toml`` (DRC, LVS, dc_gain); rows ``model_agreement_skew_plus`` and ``model_agreement_skew_minus``; ``tests/test_bench.py`` with either drain name.
+   * - C2
+     - The bottom sinks keep only 0.05 to 0.08 V above VDsat at the nine corners and crossings, under the 0.1 V of the margins table, and the sink cascodes 0.09 V at slow. At ff, out1 less three stacked VDsat values leaves too little for 0.1 V each.
+     - margin
+     - Kept, with the reason written in the design notes. A cascoded sink's current comes from its replica branch, whose diode runs at the same VDS, and its output conductance from the cascode, so the bottom device may sit near VDsat. The fold-node conductance is what the residual needs, and the sensitivity rows hold it.
+     - ``make margins`` (sink and sink cascode margins); rows ``sensitivity`` and ``sensitivity_low_supply``.
+   * - C3
+     - With 114 kohm the PMOS cascode bias line's NMOS sink (in the bias block) leaves saturation at 1.62 V (VDS 56 to 80 mV) and carries 16 to 22% less, so at low supply the load's level is set by that line's current and not by the resistor.
+     - margin, no row fails
+     - Kept: the line clamps itself, and the sensitivity at slow and at 1.62 V, -40 C stays under 0.95 uV/mV. A smaller resistor (90 kohm) still left the line at the edge at ss_hot_low and raised the PMOS cascode sensitivity to 1.38 uV/mV.
+     - rows ``sensitivity_low_supply`` and ``sensitivity`` at slow.
+   * - C4
+     - ``benches/consumers.sp`` kept the old sink diode and resistor lengths, so the start-up and bias loop rows were judged on loads that no longer exist.
+     - the rows judged the wrong loads
+     - consumers.sp carries the new sink reference branch and the 70 and 114 kohm lines.
+     - rows ``startup`` (1.31 to 2.18 us at tt, slow and fast) and ``bias_loop_gain``.
+   * - C5
+     - The trial bench at fs showed load_gate jumping to 1.81 V at the evaluating edge and out swinging to the other rail, which the tight reference settings remove. The decision is taken before it.
+     - minor, no row fails
+     - Left as it is. The trial's decision rows hold at every corner.
+     - row ``trial_settling``.
+   * - C6
+     - The supply current at tt meets its 272 uA bound by 0.26 uA, and only because the sink fingers are 7.55 um against the diode's 7.7 um.
+     - margin
+     - Kept. The sinks are trimmed by 2% because they now run at the diode's VDS and would carry 0.6 uA more a side.
+     - row ``supply_current``.
+   * - C7
+     - The added devices change the random draw, so sample n is a new draw and the recorded mismatch figures must be rerun.
+     - documentation
+     - Every mismatch and model figure in the datasheet and notes comes from runs of the new circuit.
+     - the CI run of the new circuit.

@@ -58,7 +58,7 @@ Over the 40 mismatch runs the worst pre-chop offset is 111.3 uV (limit 300), the
 
 | cell | file | contents |
 |---|---|---|
-| core | spice/core.sp, layout/core.tcl | CH1 of dummy-compensated transmission gates, calibration switches, PMOS pair (W/L 1000 a side, common centroid), tail, NMOS folding sinks, CH2 |
+| core | spice/core.sp, layout/core.tcl | CH1 of dummy-compensated transmission gates, calibration switches, PMOS pair (W/L 1000 a side, common centroid) with PMOS cascodes, tail, NMOS folding sinks with NMOS cascodes and their wide-swing bias, CH2 |
 | load | spice/load.sp | NMOS and PMOS cascodes with their bias, PMOS load pair, CH3, balance amplifier with a replica of the output NMOS; its output (balance) and the load gates (load_gate) are two ports that the amplifier straps |
 | trim_dac | spice/trim_dac.sp | 127 PMOS unit currents in binary groups, steering pairs, bit inverters, half-step source of two unit fingers in series |
 | output_stage | spice/output_stage.sp | NMOS common source at 150 uA, PMOS source, Cc, Rz, Miller switch, plate hold that sources and sinks, out1 preset gate and level for calibration trials |
@@ -67,6 +67,7 @@ Over the 40 mismatch runs the worst pre-chop offset is 111.3 uV (limit 300), the
 | bias | spice/bias.sp | constant-gm beta multiplier, start-up, output mirrors; the mirror drains (ndrive) and the NMOS gates (ngate) are two ports that the amplifier straps |
 | clock_driver | spice/clock_driver.sp | chop buffer, calibration gating, non-overlapping and overlapping phases |
 | sar_buffer | spice/sar_buffer.sp | CMOS inverters that the d_cosim bridges drive |
+| reset_buffer | spice/reset_buffer.sp | Schmitt trigger and inverter between the rst_n pin and the SAR's reset |
 | amplifier, vinull | spice/amplifier.sp, spice/vinull.sp | parents; vinull straps the divider tap to inn and holds the SAR |
 
 | part | files | contents |
@@ -86,9 +87,9 @@ Over the 40 mismatch runs the worst pre-chop offset is 111.3 uV (limit 300), the
 | inp | in | bridge output, around ref |
 | ref | in | 0.3 V reference |
 | out | out | ref + 100 (inp - ref), drives 10 pF |
-| chop | in | 100 kHz chop clock |
+| chop | in | 100 kHz chop clock, 50% duty |
 | calclk | in | 10 kHz calibration clock |
-| rst_n | in | low holds the SAR in reset at code 64; must be low at power-up; released through a two-flop synchronizer |
+| rst_n | in | low holds the SAR in reset at code 64; must be low at power-up; passes a Schmitt buffer and is released through a two-flop synchronizer |
 | trim0..trim6 | out | trim code, offset binary |
 | done | out | high once calibration has ended |
 
@@ -96,11 +97,11 @@ Calibration starts on the third calclk rising edge after rst_n rises and takes 8
 
 ## Use
 
-`make` builds the SAR's co-simulation library from source and runs the system bench at the typical corner, printing its figures. `make layout` draws the core into `build/layout/core.gds`, and `make picture` redraws `doc/core_layout.png` from it with KLayout's Python module. `make test` runs the tests: `signoff run` on each configuration in `signoff/` (vinull.toml for every row of the whole circuit, the model, the SAR's benches and its flow, core.toml for the drawn core), then the unit tests of the start-up measurement (`benches/settle.py`) and of the model's extraction (`model/extract.py`) with pytest.
+`make` builds the SAR's co-simulation library from source and runs the system bench at the typical corner, printing its figures. `make layout` draws the core into `build/layout/core.gds`, and `make picture` redraws `doc/core_layout.png` from it with KLayout's Python module. `make test` runs the tests: `signoff run` on each configuration in `signoff/` (vinull.toml for every row of the whole circuit, the model, the SAR's benches and its flow, core.toml for the drawn core), then the unit tests of the project's own measurements (start-up, decision flips, sensitivity, the solver, sample and method tables) and of the model's extraction (`model/extract.py`) with pytest.
 
 `make transfer` calibrates the model over the whole trim range with the typical corner's parameters and writes the final code against offset to `build/transfer/transfer.txt`. `make plots` draws the datasheet's curves into `doc/` from the records of `make test` (or of the signoff run named by SIGNOFF_RUN) and of `make transfer`, with matplotlib.
 
-Four design runs stay outside CI and use `signoff/design/runs.toml`, which adds the crossing corners and the margins bench. `make margins` prints headroom, the load's level difference and the unchopped offset at tt, slow and fast. `make crossings` runs the system, loop, balance, bias_loop, startup, comparator and nominal mismatch benches at every crossing of the supply, temperature, process and passive ranges. `make skew` calibrates a copy of the circuit with 0.4 mV in series with one pair gate, of each sign, at tt, fast and every crossing. `make solvers` runs the system bench at the five corners, the nominal mismatch bench at every corner and crossing, and the first 5 mismatch samples at each temperature, in a copy of the tree at the benches' own settings (ngspice's defaults with a 1 us step cap) and in one at a tight reference (reltol 1e-4, chgtol 0.1 fC, 100 ns steps), runs the nominal mismatch bench at ff, 1.62 V, 85 C also without the step cap, and prints the codes and offsets side by side with `benches/solvers.py`.
+Seven design runs stay outside CI. Four use `signoff/design/runs.toml`, which adds the crossing corners and the margins bench. `make margins` prints headroom, the load's level difference and the unchopped offset at tt, slow and fast. `make crossings` runs the system, loop, balance, bias_loop, startup, comparator and nominal mismatch benches at every crossing of the supply, temperature, process and passive ranges. `make skew` calibrates a copy of the circuit with 0.4 mV in series with one pair gate, of each sign, at tt, fast and every crossing. `make solvers` runs the system bench at the five corners, the nominal mismatch bench at every corner and crossing, and the first 5 mismatch samples at each temperature, in a copy of the tree at the benches' own settings (ngspice's defaults with a 1 us step cap) and in one at a tight reference (reltol 1e-4, chgtol 0.1 fC, 100 ns steps), runs the nominal mismatch bench at ff, 1.62 V, 85 C also without the step cap, and prints the codes and offsets side by side with `benches/solvers.py`. `make tail` runs 50 further mismatch samples at each temperature of the mismatch rows, drawn apart from CI's (seeds 210001 to 210050), and `make duty` runs the 40 samples of the mismatch rows with the chop clock's duty at 45 and 55%, and both print the worst residual, its rms and the samples over 5 uV with `benches/samples.py`. `make methods` runs the 20 samples of each mismatch row and the same 20 at 27 C at trapezoidal and gear integration and prints their SAR clock edges, decision flips and codes side by side with `benches/methods.py`.
 
 The project needs these tools of the machine image: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with the stock OpenROAD-flow-scripts in FLOW_HOME, Magic with the kit's set-up, KLayout's Python module (for the picture only), and `signoff`, the sign-off command, which judges every figure against the specification's rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `.ci/run` installs the Debian packages it uses (make, patch) and pytest, and runs `make test`. matplotlib is needed only by `make plots`, which CI does not run.
 
