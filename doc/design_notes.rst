@@ -636,7 +636,7 @@ The 40 mismatch samples of the CI rows (signoff sim of the mismatch bench on the
      - 1.59
      - 0
 
-The samples are new draws, because the added devices change the order of the kit's mismatch draw (Mismatch draws, above). ``benches/samples.py`` prints these tables from a run's folder.
+The clean-clone CI run of commit 0fd79b4 (SIGNOFF PASS for both configurations, 50 of 50 spec items, 3 of 3 faults) gave 4.29 uV worst and an rms of 1.99 and 1.60 uV, within 0.06 uV of this run. The samples are new draws, because the added devices change the order of the kit's mismatch draw (Mismatch draws, above). ``benches/samples.py`` prints these tables from a run's folder.
 
 ``make tail`` (50 further samples at each temperature, seeds 210001 to 210050) and ``make duty`` (the 40 samples with the chop duty at 45 and 55%) were written with this stack but have not been run on it. On this machine a mismatch run took 10 to 12 minutes of wall time with eight side by side, so the 180 runs did not fit beside the clean-clone CI run. A duty D leaves about (2D - 1) times the pre-chop offset in the residual, so with the 86 uV of the worst sample 45 or 55% is estimated to add about 9 uV. ``make methods`` ran with 2 samples a temperature (failure 24), and its 126-run form has not been run.
 
@@ -747,11 +747,11 @@ The planted fault ``tests/faults/trim_group_half.patch`` draws the bit 6 group w
 Transfer
 ~~~~~~~~
 
-``make transfer`` runs the model bench at tt, then calibrates the model at 2305 offsets from -72 to +72 steps, 16 points a step (``model/transfer.py`` with ``model/calibrate.sv``), and writes ``build/transfer/transfer.txt``. On the tree of commit 0dca845 (model, tt parameters: s = -177.5 uV, h = 0.5545):
+``make transfer`` runs the model bench at tt, then calibrates the model at 2305 offsets from -72 to +72 steps, 16 points a step (``model/transfer.py`` with ``model/calibrate.sv``), and writes ``build/transfer/transfer.txt``. On the tree of commit d5d7d78 (model, tt parameters: s = -178.38 uV, h = 0.5545):
 
 - every code from 0 to 127 was reached, each over exactly one step, with no step backwards, and every transition lay at the threshold of the equations above (0 of 2305 points off);
 - each major carry (15/16, 31/32, 47/48, 63/64, 79/80, 95/96 and 111/112) fell between adjacent points;
-- the offset after calibration stayed within one step from -11.527 to +11.349 mV. The 242 points beyond these ends, at codes 0 and 127, are the misses of the record: the trim cannot reach them.
+- the offset after calibration stayed within one step from -11.584 to +11.405 mV. The 242 points beyond these ends, at codes 0 and 127, are the misses of the record: the trim cannot reach them.
 
 The model's DAC is ideal, so the record shows the search and the range, not the DNL of the drawn groups, which the transistor runs carry.
 

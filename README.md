@@ -20,35 +20,36 @@ Every analog block is a hand-written SPICE subcircuit on pfet_01v8, nfet_01v8, r
 
 ## Results
 
-Figures from the CI run at commit 0dca845 (`CI=true bash .ci/run` in a fresh clone, this machine's ngspice, 23.5 min and 162 CPU minutes on 8 cores), whose `signoff run` ended in SIGNOFF PASS for both configurations, with the core extracted (capacitance only) and the other blocks as schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high), fast (ff, 1.98 V, 85 C, low), and fs and sf (1.8 V, 27 C). Mismatch rows are 20 fixed-seed samples at the typical process, 1.62 V, at -40 and 85 C. Every calibration bench runs at ngspice's default tolerances with a 1 us step cap. The datasheet, `doc/datasheet.md`, lists every row with its limit and worst value, and the curves.
+Figures from the CI run at commit 0fd79b4 (`CI=true bash .ci/run` in a fresh clone, this machine's ngspice, 81 min on 8 cores shared with other simulations; the run of commit 0dca845, before the cascoded stack, took 23.5 min and 162 CPU minutes on an idle machine), whose `signoff run` ended in SIGNOFF PASS for both configurations, with the core extracted (capacitance only) and the other blocks as schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high), fast (ff, 1.98 V, 85 C, low), and fs and sf (1.8 V, 27 C). Mismatch rows are 20 fixed-seed samples at the typical process, 1.62 V, at -40 and 85 C. Every calibration bench runs at ngspice's default tolerances with a 1 us step cap. The datasheet, `doc/datasheet.md`, lists every row with its limit and worst value, and the curves.
 
 | figure | limit | tt | slow | fast | fs | sf |
 |---|---|---|---|---|---|---|
-| output change for a 1 mV step (mV) | 98 to 102 | 100.01 | 99.98 | 100.01 | 100.01 | 100.01 |
-| residual input offset (uV) | at most 25 (stretch 5) | 0.16 | 0.54 | 0.08 | 0.42 | 0.11 |
-| output ripple at 100 kHz (mV pp) | stretch, at most 10 at tt | 2.66 | | | | |
+| output change for a 1 mV step (mV) | 98 to 102 | 100.02 | 100.00 | 100.01 | 100.02 | 100.02 |
+| residual input offset (uV) | at most 25 (stretch 5) | 0.05 | 0.18 | 0.02 | 0.07 | 0.09 |
+| output ripple at 100 kHz (mV pp) | stretch, at most 10 at tt | 2.74 |  |  |  |  |
 | trim code after calibration | | 63 | 63 | 63 | 63 | 63 |
-| pre-chop offset, nominal circuit (uV) | at most 100 at fs and sf | | | | 11.5 | 62.0 |
-| DC open-loop gain (dB) | at least 80 | 119.6 | 119.3 | 117.1 | 119.9 | 119.3 |
-| phase margin at unity feedback (deg) | at least 55 | 87.8 | 92.0 | 85.8 | 88.0 | 87.7 |
-| unity-gain frequency (MHz) | | 1.82 | 1.33 | 2.56 | 1.83 | 1.81 |
-| balance loop phase margin (deg) | at least 55 | 75.6 | 79.7 | 70.0 | 75.6 | 75.8 |
+| pre-chop offset, nominal circuit (uV) | at most 100 at fs and sf |  |  |  | 11.9 | 62.2 |
+| DC open-loop gain (dB) | at least 80 | 140.8 | 138.4 | 137.5 | 140.9 | 140.5 |
+| phase margin at unity feedback (deg) | at least 55 | 86.6 | 91.3 | 84.7 | 87.0 | 86.6 |
+| balance loop phase margin (deg) | at least 55 | 76.0 | 80.9 | 68.4 | 76.1 | 76.0 |
 | beta multiplier, highest loop gain (dB) | below 0 | -6.78 | -6.81 | -6.62 | -6.79 | -6.77 |
+| unchopped offset per mV on any device after CH2, worst (uV/mV) | at most 3 | 0.62 | 0.94 | 0.54 | 0.60 | 0.65 |
 | comparator, wrong decisions, flips and lost decisions | 0 | 0 | 0 | 0 | 0 | 0 |
-| comparator, margin from decision to the SAR's edge (ns) | at least 250 | 640 | 902 | 492 | 583 | 716 |
-| SAR clock, 10 to 90 percent rise (ns) | at most 1.5 | 0.09 | 0.13 | 0.08 | 0.09 | 0.10 |
+| comparator, margin from decision to the SAR's edge (ns) | at least 250 | 611 | 762 | 490 | 555 | 656 |
+| SAR clock, 10 to 90 percent rise (ns) | at most 1.5 | 0.08 | 0.12 | 0.07 | 0.08 | 0.09 |
+| rst_n from the reset buffer, worst edge (ns) | at most 0.5 | 0.19 | 0.28 | 0.15 | 0.18 | 0.20 |
 | quarter-step trial after five at the other rail, wrong decisions | 0 | 0 | 0 | 0 | 0 | 0 |
-| calibration, decision flips and extra SAR clock edges | 0 | 0 | 0 | 0 | 0 | 0 |
-| Miller plate, lowest level in calibration (V) | at least 0 | 0.53 | 0.47 | 0.49 | 0.55 | 0.51 |
-| Miller plate, distance below vdd (V) | at least 0 | 0.57 | 0.40 | 0.67 | 0.55 | 0.57 |
-| bias start-up, worst of three starts (us) | at most 50 | 1.38 | 1.69 | 1.33 | 1.46 | 1.26 |
-| input noise at 100 kHz (nV/rtHz) | at most 45 | 25.2 | | | | |
-| supply current (uA) | at most 600 | 272.1 | | | | |
+| calibration, decision flips, extra SAR clock and delay edges | 0 | 0 | 0 | 0 | 0 | 0 |
+| Miller plate, lowest level in calibration (V) | at least 0 | 0.44 | 0.57 | 0.47 | 0.55 | 0.50 |
+| Miller plate, distance below vdd (V) | at least 0 | 0.56 | 0.40 | 0.68 | 0.55 | 0.57 |
+| bias start-up, worst of three starts (us) | at most 50 | 1.31 | 2.18 | 1.38 | 1.58 | 1.19 |
+| input noise at 100 kHz (nV/rtHz) | at most 45 | 24.3 |  |  |  |  |
+| supply current (uA) | at most 600 | 271.3 |  |  |  |  |
 | model's final code against the transistors' (LSB) | at most 1 | 0 | 0 | 0 | 0 | 0 |
 
-Over the 40 mismatch runs the worst pre-chop offset is 111.3 uV (limit 300), the worst residual offset 12.3 uV (limit 25), and the Miller plate stays between 0.25 V and vdd - 0.36 V, with no decision flip and one SAR clock edge for each calclk edge in every run. The codes spread from 51 to 68, and the pre-trim offset has a sample standard deviation of 541 uV at -40 C and 497 uV at 85 C (reported only). The stretch residual row (5 uV) is missed in 16 of the 40 runs. The quarter-step trial also decides correctly at fast with a 1.62 V supply. The noise figure is a `.noise` estimate of the chopped floor with static choppers.
+Over the 40 mismatch runs the worst pre-chop offset is 86.1 uV (limit 300), the worst residual offset 4.29 uV (limit 25, stretch 5, met in every run; rms 1.99 uV at -40 C and 1.60 uV at 85 C), and the Miller plate stays between 0.43 V and vdd - 0.34 V, with no decision flip and one SAR clock edge for each calclk edge in every run. Before the pair and sinks were cascoded, the worst residual was 12.3 uV and the stretch row was missed in 16 runs. The unchopped offset per mV of threshold on any device after CH2 is at most 0.95 uV/mV, also at 1.62 V at -40 and 85 C. The noise figure is a `.noise` estimate of the chopped floor with static choppers.
 
-`signoff run signoff/core.toml` passes DRC and LVS for the core, whose area is 9352.6 um2 with 1092 fF of wiring capacitance, and its DC gain on the extracted core is 119.6, 119.3 and 117.1 dB at tt, slow and fast. The real-number model, with parameters from block simulations at each corner, ends at the transistors' code at every corner (63), in each of 8 mismatch samples at tt and 1.62 V (codes 53 to 65), and with 2 mV and -2 mV in series with one pair gate at tt, slow and fast (codes 74 to 77 and 50 to 53). The SAR's testbench around the model passes 272 cases with no failure, reset releases around a clock edge among them, the Icarus reset test finds no unknown output before or after release, and the SAR hardened by the stock OpenROAD flow routes with no violation, with hold slack of 0.65 ns at slow and 0.17 ns at fast and 249 ns of setup slack against the comparator's 250 ns budget. `signoff/pending` lists no open row.
+`signoff run signoff/core.toml` passes DRC and LVS for the core, whose area is 10745.7 um2 with 1388 fF of wiring capacitance, and its DC gain on the extracted core is 140.8, 138.4 and 137.5 dB at tt, slow and fast. The real-number model, with parameters from block simulations at each corner, ends at the transistors' code at every corner (63), in each of 8 mismatch samples at tt and 1.62 V (codes 53 to 65), and with 2 mV and -2 mV in series with one pair gate at tt, slow and fast (codes 74 to 77 and 50 to 53). The SAR's testbench around the model passes 272 cases with no failure, reset releases around a clock edge among them, the Icarus reset test finds no unknown output before or after release, and the SAR hardened by the stock OpenROAD flow routes with no violation, with hold slack of 0.65 ns at slow and 0.17 ns at fast and 249 ns of setup slack against the comparator's 250 ns budget. `signoff/pending` lists no open row.
 
 ![calibration](doc/calibration.png)
 

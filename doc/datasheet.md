@@ -2,7 +2,7 @@
 
 vinull amplifies the output of a strain-gauge bridge by a non-inverting gain of 100 around a 0.3 V reference, on SKY130 with 1.8 V devices. At power-up a 7-bit successive-approximation search trims the input stage's offset with a current at its folding nodes. The amplifier then chops at 100 kHz, which removes what the trim leaves, and because the pre-chop offset is already small the output ripple stays small without a ripple filter. The residual input offset is under 25 uV at every corner and over mismatch.
 
-Every figure in this datasheet names its source: **extracted** (the drawn core extracted with its wiring capacitance, the other blocks as schematics), **schematic** (every block as a schematic with estimated wire loads) or **model** (the real-number model). Unless a line says otherwise, figures come from the CI run at commit 0dca845 (`CI=true bash .ci/run` in a fresh clone, this machine's ngspice), whose `signoff run` of both configurations ended in SIGNOFF PASS.
+Every figure in this datasheet names its source: **extracted** (the drawn core extracted with its wiring capacitance, the other blocks as schematics), **schematic** (every block as a schematic with estimated wire loads) or **model** (the real-number model). Unless a line says otherwise, figures come from the CI run at commit 0fd79b4 (`CI=true bash .ci/run` in a fresh clone, this machine's ngspice), whose `signoff run` of both configurations ended in SIGNOFF PASS.
 
 ## Block diagram
 
@@ -91,23 +91,28 @@ Every row of the specification and of the project is listed with its limit, its 
 | row | limit | tt | slow | fast | fs | sf | worst | met |
 |---|---|---|---|---|---|---|---|---|
 | step_typical: output change for the 1 mV step, mean over the two chop periods ending 120 us after it, transistors | 98 to 102 mV | 100 |  |  |  |  | 100 | yes |
-| step: output change for the 1 mV step, mean over the two chop periods ending 120 us after it, transistors | 98 to 102 mV | 100 | 99.98 | 100 | 100 | 100 | 99.98 | yes |
-| residual_offset: residual input offset after calibration and chopping, transistors | at most 25 uV | 0.161 | 0.543 | 0.078 | 0.42 | 0.114 | 0.543 | yes |
-| residual_offset_stretch (stretch): residual input offset after calibration and chopping, transistors | at most 5 uV | 0.161 | 0.543 | 0.078 | 0.42 | 0.114 | 0.543 | yes |
-| ripple_stretch (stretch): output ripple at the chop frequency, peak to peak, transistors | at most 10 mV | 2.656 |  |  |  |  | 2.656 | yes |
-| dc_gain: DC open-loop gain, choppers static, extracted core | at least 80 dB | 119.6 | 119.3 | 117.1 | 119.9 | 119.3 | 117.1 | yes |
-| phase_margin: phase margin at unity feedback, loaded by the divider and 10 pF, extracted core | at least 55 deg | 87.8 | 92.02 | 85.82 | 87.99 | 87.72 | 85.82 | yes |
-| balance_margin: phase margin of the balance loop that holds the load's reference branch, choppers static | at least 55 deg | 75.63 | 79.66 | 70.04 | 75.55 | 75.76 | 70.04 | yes |
-| input_noise: input noise at 100 kHz of the static-chopper amplifier with divider and source, a .noise estimate of the chopped floor | at most 45 nV/rtHz | 25.2 |  |  |  |  | 25.2 | yes |
-| supply_current: supply current, chopping, mean over whole chop periods | at most 600 uA | 272.1 |  |  |  |  | 272.1 | yes |
-| startup: bias current within 5% of its final value after the supply ramp | at most 50 us | 1.381 | 1.69 | 1.332 | 1.455 | 1.261 | 1.69 | yes |
+| step: output change for the 1 mV step, mean over the two chop periods ending 120 us after it, transistors | 98 to 102 mV | 100 | 100 | 100 | 100 | 100 | 100 | yes |
+| residual_offset: residual input offset after calibration and chopping, transistors | at most 25 uV | 0.047 | 0.178 | 0.017 | 0.074 | 0.093 | 0.178 | yes |
+| residual_offset_stretch (stretch): residual input offset after calibration and chopping, transistors | at most 5 uV | 0.047 | 0.178 | 0.017 | 0.074 | 0.093 | 0.178 | yes |
+| ripple_stretch (stretch): output ripple at the chop frequency, peak to peak, transistors | at most 10 mV | 2.738 |  |  |  |  | 2.738 | yes |
+| dc_gain: DC open-loop gain, choppers static, extracted core | at least 80 dB | 140.8 | 138.4 | 137.5 | 140.9 | 140.5 | 137.5 | yes |
+| phase_margin: phase margin at unity feedback, loaded by the divider and 10 pF, extracted core | at least 55 deg | 86.63 | 91.32 | 84.73 | 86.96 | 86.55 | 84.73 | yes |
+| balance_margin: phase margin of the balance loop that holds the load's reference branch, choppers static | at least 55 deg | 76.03 | 80.88 | 68.39 | 76.08 | 76 | 68.39 | yes |
+| input_noise: input noise at 100 kHz of the static-chopper amplifier with divider and source, a .noise estimate of the chopped floor | at most 45 nV/rtHz | 24.35 |  |  |  |  | 24.35 | yes |
+| supply_current: supply current, chopping, mean over whole chop periods | at most 600 uA | 271.3 |  |  |  |  | 271.3 | yes |
+| startup: bias current within 5% of its final value after the supply ramp | at most 50 us | 1.306 | 2.176 | 1.379 | 1.583 | 1.193 | 2.176 | yes |
 | model_agreement: the model's final trim code against the transistors' at the same corner | at most 1 LSB | 0 | 0 | 0 | 0 | 0 | 0 | yes |
-| prechop_offset_nominal: offset after calibration with the choppers held, nominal circuit, within half a trim step (about 85 uV at 27 C) and a margin | at most 100 uV |  |  |  | 11.52 | 62.04 | 62.04 | yes |
+| prechop_offset_nominal: offset after calibration with the choppers held, nominal circuit, within half a trim step (about 85 uV at 27 C) and a margin | at most 100 uV |  |  |  | 11.92 | 62.17 | 62.17 | yes |
 | comparator_decisions: comparator decisions against the sign of out - ref, 0.5 mV and rail overdrive of both signs in both orders | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | yes |
-| comparator_sampling: time from the last change of dec to the sar's sampling edge, which follows the evaluating edge by the sar clock's delay | at least 250 ns | 640 | 902 | 491.6 | 583 | 715.7 | 491.6 | yes |
+| comparator_sampling: time from the last change of dec to the sar's sampling edge, which follows the evaluating edge by the sar clock's delay | at least 250 ns | 611.4 | 762 | 490 | 555.2 | 655.7 | 490 | yes |
 | comparator_flips: changes of dec between its settling, 0.15 us after the evaluating edge, and the sar's sampling edge | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | yes |
 | comparator_holds: held decisions that changed before the next evaluation, while out had crossed ref after the sar's edge | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | yes |
-| sar_clock_edge: 10 to 90 percent rise of the sar's clock, within the hardened clock buffer's liberty range | at most 1.5 ns | 0.0944 | 0.133 | 0.0794 | 0.0892 | 0.1023 | 0.133 | yes |
+| sar_clock_edge: 10 to 90 percent rise of the sar's clock, within the hardened clock buffer's liberty range | at most 1.5 ns | 0.0849 | 0.1196 | 0.0739 | 0.0796 | 0.0931 | 0.1196 | yes |
+| delay_edges: rises of sar_clock, early and late beyond those of calclk, with the calibration benches' 1 us step cap | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | yes |
+| reset_edge: 10 to 90 percent edges of the sar's rst_n from the reset buffer, within the sdc's 0.5 ns input transition | at most 0.5 ns | 0.1909 | 0.2839 | 0.1542 | 0.1839 | 0.2008 | 0.2839 | yes |
+| reset_edges: edges of the sar's rst_n more or fewer than those of the pin, on 100 ns edges, 1 us and 10 us ramps, and 10 us ramps with 100 mV of ripple | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | yes |
+| sensitivity: unchopped input offset per mV of threshold on any one device after the demodulator, worst device | at most 3 uV/mV | 0.6175 | 0.9398 | 0.5369 | 0.5984 | 0.6477 | 0.9398 | yes |
+| sensitivity_low_supply: unchopped input offset per mV of threshold on any one device after the demodulator, worst device | at most 3 uV/mV |  |  |  |  |  | 0.9492 | yes |
 | trial_settling: a quarter-step trial of either sign after five trials at the other rail, decided at the sar's edge | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | yes |
 | trial_settling_low_supply: a quarter-step trial of either sign after five trials at the other rail, decided at the sar's edge | at most 0 |  |  |  |  |  | 0 | yes |
 | decision_flips: search edges at which dec changed between its settling and the sar's sampling edge | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | yes |
@@ -115,31 +120,31 @@ Every row of the specification and of the project is listed with its limit, its 
 | loop_crossings: 0 dB crossings of the main loop gain, so no inner loop peaks above 0 dB | 1 to 1 | 1 | 1 | 1 | 1 | 1 | 1 | yes |
 | balance_crossings: 0 dB crossings of the balance loop gain | 1 to 1 | 1 | 1 | 1 | 1 | 1 | 1 | yes |
 | bias_loop_gain: highest loop gain of the beta multiplier over frequency | at most 0 dB | -6.777 | -6.809 | -6.62 | -6.787 | -6.766 | -6.62 | yes |
-| plate_low: lowest miller plate level in calibration, so the open switch never conducts | at least 0 V | 0.5269 | 0.4716 | 0.4881 | 0.5464 | 0.5073 | 0.4716 | yes |
-| plate_high: vdd less the highest miller plate level in calibration | at least 0 V | 0.5651 | 0.4025 | 0.6707 | 0.5468 | 0.5737 | 0.4025 | yes |
+| plate_low: lowest miller plate level in calibration, so the open switch never conducts | at least 0 V | 0.4431 | 0.5718 | 0.4714 | 0.5462 | 0.4993 | 0.4431 | yes |
+| plate_high: vdd less the highest miller plate level in calibration | at least 0 V | 0.5642 | 0.4033 | 0.6765 | 0.5468 | 0.5725 | 0.4033 | yes |
 | model_decision_flips: search edges of the model bench's transistor calibration at which dec changed between its settling and the sar's edge | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | yes |
 | model_sar_clock_edges: sar clock edges of the model bench's transistor calibration more or fewer than the calclk edges | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | yes |
-| model_agreement_skew_plus: the model's final trim code against the transistors', with 2 mV in series with the fold_p side's pair gate | at most 1 LSB | 0 | 0 | 0 |  |  | 0 | yes |
+| model_agreement_skew_plus: the model's final trim code against the transistors', with 2 mV in series with the fold_p side's pair gate | at most 1 LSB | 1 | 0 | 1 |  |  | 1 | yes |
 | model_agreement_skew_minus: the model's final trim code against the transistors', with -2 mV in series with the fold_p side's pair gate | at most 1 LSB | 0 | 0 | 0 |  |  | 0 | yes |
-| model_skew_plus_code: the transistors' final code with +2 mV of skew, at least 8 codes above 64, so the agreement is tried away from the nominal code | at least 72 | 75 | 77 | 74 |  |  | 74 | yes |
+| model_skew_plus_code: the transistors' final code with +2 mV of skew, at least 8 codes above 64, so the agreement is tried away from the nominal code | at least 72 | 74 | 77 | 73 |  |  | 73 | yes |
 | model_skew_minus_code: the transistors' final code with -2 mV of skew, at least 8 codes below 64, so the agreement is tried away from the nominal code | at most 56 | 52 | 50 | 53 |  |  | 53 | yes |
 
 The mismatch rows run fixed-seed samples at the typical process and 1.62 V. The mismatch bench runs 20 samples at -40 C and 20 at 85 C (40 runs); the model bench runs 8 samples at 27 C.
 
 | row | limit | samples | least | greatest | worst | outside |
 |---|---|---|---|---|---|---|
-| prechop_offset_mismatch: offset after calibration with the choppers held in the calibration phase, transistors | at most 300 uV | 40 | 0.308 | 111.3 | 111.3 | 0 |
-| residual_offset_mismatch: residual input offset after calibration and chopping, transistors | at most 25 uV | 40 | 0.035 | 12.28 | 12.28 | 0 |
-| residual_offset_mismatch_stretch (stretch): residual input offset after calibration and chopping, transistors | at most 5 uV | 40 | 0.035 | 12.28 | 12.28 | 16 |
+| prechop_offset_mismatch: offset after calibration with the choppers held in the calibration phase, transistors | at most 300 uV | 40 | 0.623 | 86.08 | 86.08 | 0 |
+| residual_offset_mismatch: residual input offset after calibration and chopping, transistors | at most 25 uV | 40 | 0.305 | 4.291 | 4.291 | 0 |
+| residual_offset_mismatch_stretch (stretch): residual input offset after calibration and chopping, transistors | at most 5 uV | 40 | 0.305 | 4.291 | 4.291 | 0 |
 | sar_clock_edges_mismatch: sar clock edges more or fewer than the calclk edges after the supply ramp | at most 0 | 40 | 0 | 0 | 0 | 0 |
 | decision_flips_mismatch: search edges at which dec changed between its settling and the sar's sampling edge | at most 0 | 40 | 0 | 0 | 0 | 0 |
-| plate_low_mismatch: lowest miller plate level in calibration | at least 0 V | 40 | 0.2533 | 0.5861 | 0.2533 | 0 |
-| plate_high_mismatch: vdd less the highest miller plate level in calibration | at least 0 V | 40 | 0.3603 | 0.8689 | 0.3603 | 0 |
+| plate_low_mismatch: lowest miller plate level in calibration | at least 0 V | 40 | 0.4308 | 0.5682 | 0.4308 | 0 |
+| plate_high_mismatch: vdd less the highest miller plate level in calibration | at least 0 V | 40 | 0.3369 | 0.9015 | 0.3369 | 0 |
 | model_agreement_mismatch: the model's final trim code against the transistors', each from the sample's own block simulations | at most 1 LSB | 8 | 0 | 0 | 0 | 0 |
 
-The stretch row for the residual offset over mismatch (5 uV) is **missed** in 16 of the 40 runs, with 12.28 uV at worst. Every other row, stretch rows included, is met. The row trial_settling_low_supply runs at the fast corner with the supply at 1.62 V.
+The stretch row for the residual offset over mismatch (5 uV) is met in all 40 runs, with 4.29 uV at worst (rms 1.99 uV at -40 C and 1.60 uV at 85 C). Every other row, stretch rows included, is met. The row trial_settling_low_supply runs at the fast corner with the supply at 1.62 V.
 
-The drawn core alone (`signoff run signoff/core.toml`, **extracted**) passes DRC and LVS, has an area of 9352.6 um2 with 1092.4 fF of wiring capacitance, and gives an open-loop DC gain of 119.6, 119.3 and 117.1 dB at tt, slow and fast (limit at least 80 dB).
+The drawn core alone (`signoff run signoff/core.toml`, **extracted**) passes DRC and LVS, has an area of 10745.7 um2 with 1388 fF of wiring capacitance, and gives an open-loop DC gain of 140.8, 138.4 and 137.5 dB at tt, slow and fast (limit at least 80 dB).
 
 The input noise is a `.noise` estimate of the chopped floor with static choppers, because ngspice has no periodic noise analysis. Every calibration bench runs at ngspice's default tolerances with a 1 us step cap.
 
@@ -163,7 +168,7 @@ The model bench takes each parameter from block simulations of the amplifier and
 
 Over the 8 mismatch samples at 1.62 V the model's and the transistors' codes agree exactly, from 53 to 65. With 2 mV in series with one pair gate the transistors end at codes 74 to 77 and, with -2 mV, at 50 to 53 at tt, slow and fast, and the model agrees exactly in all six runs. The model stops when any parameter is missing, and the calibration shift h is extracted with its sign.
 
-`make transfer` calibrates the model at 2305 offsets over -72 to +72 steps with the tt parameters (**model**, tree of commit 0dca845). Every code from 0 to 127 is reached over exactly one step, every major carry falls between adjacent points, and the offset after calibration stays within one step from -11.53 to +11.35 mV. Beyond those ends the code stays at 0 or 127 and the offset is not trimmed.
+`make transfer` calibrates the model at 2305 offsets over -72 to +72 steps with the tt parameters (**model**, tree of commit d5d7d78). Every code from 0 to 127 is reached over exactly one step, every major carry falls between adjacent points, and the offset after calibration stays within one step from -11.58 to +11.41 mV. Beyond those ends the code stays at 0 or 127 and the offset is not trimmed.
 
 ## SAR logic
 
@@ -183,15 +188,15 @@ cmp is constrained to settle 250 ns before the SAR's clock edge, the least margi
 
 ## Curves
 
-Calibration at tt, out - ref and the trim code of the transistors, with the model's code (**extracted** and **model**, the CI run at 0dca845):
+Calibration at tt, out - ref and the trim code of the transistors, with the model's code (**extracted** and **model**, the CI run at 0dca845, before the cascoded stack; not redrawn since):
 
 ![calibration](calibration.png)
 
-The chopped output around the 1 mV input step at tt (**extracted**, the CI run at 0dca845):
+The chopped output around the 1 mV input step at tt (**extracted**, the CI run at 0dca845, before the cascoded stack; not redrawn since):
 
 ![step](step.png)
 
-The loop gain and phase at unity feedback, loaded by the divider and 10 pF, at tt (**extracted**, the CI run at 0dca845):
+The loop gain and phase at unity feedback, loaded by the divider and 10 pF, at tt (**extracted**, the CI run at 0dca845, before the cascoded stack; not redrawn since):
 
 ![loop gain](loop.png)
 
@@ -199,7 +204,7 @@ The final code against the input offset at code 64: the model over the whole ran
 
 ![code against offset](transfer.png)
 
-The pre-chop and residual offsets of the 40 mismatch runs at 1.62 V, -40 and 85 C (**extracted**, the CI run at 0dca845):
+The pre-chop and residual offsets of the 40 mismatch runs at 1.62 V, -40 and 85 C (**extracted**, the CI run at 0dca845, before the cascoded stack; not redrawn since):
 
 ![mismatch](mismatch.png)
 
@@ -211,7 +216,7 @@ The pre-chop and residual offsets of the 40 mismatch runs at 1.62 V, -40 and 85 
 
 | run | what it gives |
 |---|---|
-| `CI=true bash .ci/run` at commit 0dca845, fresh clone, this machine's ngspice, 8 cores, 23.5 min | every table above: `signoff run` of signoff/vinull.toml (SIGNOFF PASS, its three planted faults caught) and signoff/core.toml (SIGNOFF PASS, its layout fault caught) |
-| `make transfer` on the tree of commit 0dca845 | the code against offset of the model |
-| `make skew` and `make solvers` on the tree of commit 0dca845 | calibration from either side and at two solver settings (design notes) |
+| `CI=true bash .ci/run` at commit 0fd79b4, fresh clone, this machine's ngspice, 8 cores, 81 min on a machine loaded by other simulations | every table above: `signoff run` of signoff/vinull.toml (SIGNOFF PASS, its three planted faults caught) and signoff/core.toml (SIGNOFF PASS, its layout fault caught) |
+| `make transfer` on the tree of commit d5d7d78 | the code against offset of the model |
+| `make skew` and `make solvers` on the tree of commit 0dca845, before the cascoded stack; not rerun on it | calibration from either side and at two solver settings (design notes) |
 | `make plots` from both | the curves |
