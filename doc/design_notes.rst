@@ -1138,6 +1138,8 @@ Since commit 0dca845 the calibration benches run at ngspice's default tolerances
 
 No run came near 10 minutes. The comparator's runs spend most of their time in the second transient of 2 us in 10 ps steps that times the SAR clock's edge. On a 2-core machine the same work would take about 80 minutes.
 
+The clean-clone CI run of commit 0fd79b4 (``CI=true bash .ci/run``, empty HOME, 8 cores) took 81 min of wall time (make test done at 4863 s), with the spec check of signoff/vinull.toml at 4428 s and its faults at 374 s, while helpers' simulations shared the cores for part of it. Its CPU time was not measured. Single runs took up to 1186 s of wall time (the system bench at slow) and 640 to 750 s for a mismatch sample with eight side by side. On the same machine that day the fs nominal mismatch deck of the circuit before the cascodes took 553 s of CPU and that of the cascoded circuit 593 s, against about 100 s a mismatch run in the run of commit 0dca845, so the machine, not the circuit, set most of the increase, and neither the 30 minute target nor the 10 CPU minutes a run is shown for this commit.
+
 Windows
 -------
 
