@@ -638,7 +638,51 @@ The 40 mismatch samples of the CI rows (signoff sim of the mismatch bench on the
 
 The clean-clone CI run of commit 0fd79b4 (SIGNOFF PASS for both configurations, 50 of 50 spec items, 3 of 3 faults) gave 4.29 uV worst and an rms of 1.99 and 1.60 uV, within 0.06 uV of this run. The samples are new draws, because the added devices change the order of the kit's mismatch draw (Mismatch draws, above). ``benches/samples.py`` prints these tables from a run's folder.
 
-``make tail`` (50 further samples at each temperature, seeds 210001 to 210050) and ``make duty`` (the 40 samples with the chop duty at 45 and 55%) were written with this stack but have not been run on it. On this machine a mismatch run took 10 to 12 minutes of wall time with eight side by side, so the 180 runs did not fit beside the clean-clone CI run. A duty D leaves about (2D - 1) times the pre-chop offset in the residual, so with the 86 uV of the worst sample 45 or 55% is estimated to add about 9 uV. ``make methods`` ran with 2 samples a temperature (failure 24), and its 126-run form has not been run.
+Chop duty
+~~~~~~~~~
+
+CH2's phases follow the chop pin, so a duty D leaves about (2D - 1) times the pre-chop offset in the residual. ``make duty`` ran the 40 samples of the mismatch rows at 45 and 55% duty on the circuit of commit 0fd79b4 (extracted core, 80 runs, 69 min of wall time and 475 CPU minutes on 8 cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - duty
+     - temperature
+     - worst pre-chop (uV)
+     - worst residual (uV)
+     - rms residual (uV)
+     - samples over 5 uV
+     - samples breaking a binding row
+   * - 45%
+     - -40 C
+     - 84.44
+     - 11.29
+     - 4.92
+     - 5
+     - 0
+   * - 45%
+     - 85 C
+     - 86.08
+     - 8.38
+     - 5.01
+     - 10
+     - 0
+   * - 55%
+     - -40 C
+     - 84.44
+     - 9.80
+     - 5.47
+     - 11
+     - 0
+   * - 55%
+     - 85 C
+     - 86.08
+     - 10.96
+     - 5.65
+     - 8
+     - 0
+
+Every binding row of the mismatch bench holds at both ends, with no decision flip and no extra SAR clock edge, so the datasheet states 45 to 55%. The stretch row (5 uV) holds at 50% only. The worst sample at 45% (sample 1 at -40 C, 84.4 uV before chopping) gives 11.29 uV, close to the estimate of 0.1 times its pre-chop offset plus its 4.2 uV at 50%.
 
 Start-up
 --------
@@ -893,6 +937,37 @@ Decision flips
 Run as a signoff bench at tt, the case with the last evaluating edge missing was voided with "the measure evaluation found nothing, and other figures rest on it", while the same deck that sourced the old file printed 0 flips and passed. The model bench already stops on any ``Error`` line of its decks, which includes a failed measure.
 
 On the tree with R21, R22 and R25 (extracted core, tt, this machine's ngspice), the system bench gave 0 flips and 0 extra clock edges, with the SAR's edge 585 to 667 ns after each evaluating edge. The nominal mismatch bench gave code 63, 36.65 uV before chopping, 0.173 uV residual offset, 0 flips and 0 extra clock edges in 5 min 6 s. The model bench gave codes 63 and 63 (0 LSB), 0 flips and 0 extra clock edges.
+
+Integration method
+~~~~~~~~~~~~~~~~~~
+
+The SAR clock's edges and the held decisions were compared at trapezoidal and gear integration over the 20 samples of each mismatch row, the same 20 samples at 1.62 V and 27 C, and the nominal circuit at the three temperatures (63 runs at each method, circuit of commit 0fd79b4, extracted core). The gear runs and the trapezoidal runs at 27 C and of the nominal circuit ran in copies of the tree as ``benches/methods.sh`` makes them. The trapezoidal runs of the 40 samples at -40 and 85 C are those of the clean-clone CI run of commit 0fd79b4, whose circuit, benches and settings are those of the copies (no change under spice/, benches/, rtl/, layout/ or signoff/ since), and were not run again. ``benches/methods.py`` read both sets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - runs
+     - extra SAR clock edges, trapezoidal / gear
+     - decision flips, trapezoidal / gear
+     - runs with different codes
+   * - 20 samples, -40 C
+     - 0 / 0
+     - 0 / 0
+     - 0
+   * - 20 samples, 27 C
+     - 0 / 0
+     - 0 / 0
+     - 0
+   * - 20 samples, 85 C
+     - 0 / 0
+     - 0 / 0
+     - 0
+   * - nominal, -40, 27 and 85 C
+     - 0 / 0
+     - 0 / 0
+     - 0
+
+Every run has one SAR clock edge per calclk edge and no flip at either method, and each sample ends at the same code (59 to 71) at both. The calibration benches therefore keep trapezoidal integration. A gear run took about 8 CPU minutes against about 6 for a trapezoidal one (86 runs in 84 min of wall time and 598 CPU minutes on 8 cores).
 
 Solver settings
 ---------------
@@ -1467,4 +1542,4 @@ Failures and fixes
 21. **Calibration that depended on the solver's step.** The SAR sampled the SR latch's held, undriven node at the calclk edge where the StrongARM reset and the DAC switched, and with ngspice's defaults and a 1 us step cap the nominal circuit at ff, 1.62 V, 85 C ended at code 55 with 1592 uV before chopping. The tight settings that hid it (reltol 1e-4, chgtol 0.1 fC, 100 ns steps) cost about four times the CPU. The comparator now evaluates from the rising edge and the SAR samples 0.5 to 1 us later, while the StrongARM drives dec, and the benches run at the defaults with a 1 us cap (Solver settings, below).
 22. **Two SAR clock edges from one calclk edge.** The first cut of the SAR clock's delay used the narrow-hysteresis Schmitt trigger of the calclk input after its RC ramp. In mismatch samples 7 and 8 of the model bench at tt and 1.62 V, one step across the trigger's threshold left it half switched, and sar_clock rose at 120.43 and again at 120.59 us, so the synchronizer released one period early and the search started on the second edge. The ramp crosses the threshold slowly, so the delay stages' Schmitt triggers now have strong feedback (0.84/0.15 devices) and a wide hysteresis, and the same sample gives one edge per calclk edge. The calibration benches count the SAR clock's edges against the calclk edges (rows ``sar_clock_edges``, ``sar_clock_edges_mismatch`` and ``model_sar_clock_edges``).
 23. **Stretch row missed in 16 of 40 samples.** The residual followed the unchopped offset U of the devices after CH2, about 1.2 |U| + 0.3 uV sample by sample, and the NMOS cascodes gave 9.4 uV of U per mV of threshold difference at tt because the sinks' drain conductance at 0.29 V of VDS set the fold-node conductance. The pair and the sinks are now cascoded inside the CH2 envelope and the loads have more VDS (Residual after the demodulator, above, with the three attempts). The worst of the 40 samples is 4.23 uV.
-24. **A SAR clock pulse made inside the delay's Schmitt trigger.** In CI's mismatch sample 9 at tt, 1.62 V and 27 C (commit fb0ecf9) sar_clock had an 18 ns pulse 0.42 us after a calclk edge, after calibration. The saved nodes showed the trigger's output jump from 0 to 1.29 V in one 35 ns step with the ramp at 0.87 V, 0.3 V above the trigger's falling threshold, and fall back within 18 ns. The ramp crossed the trigger's wide hysteresis (0.58 to 1.15 V) at about 1 V/us, so for about 0.5 us of every edge the trigger had two stable states, and one time step could end in either. The comparator alone, run 20 times at each method with different step sequences, gave extra edges in 12 of 20 runs at trapezoidal and 1 of 20 at gear, so gear was no cure. A long-channel inverter now reads the ramp and a second inverter sharpens its edge before the trigger, which gave 0 of 20 at both methods, and the same deck of sample 9 gives one edge per calclk edge at code 66. The delays moved by under 150 ns and stay in their ranges (sar_delay_ns 627, 822 and 506 ns at tt, slow and fast). Longer resistors to move the fast corner further from the lower ends of its ranges lost four held decisions at slow, in the step where evaluation ended and the SR latch let go, the held-latch hazard of failure 17, so the lengths stay. ``benches/methods.sh`` with 2 samples at -40, 27 and 85 C and the nominal circuit at both methods (18 runs, on the circuit of commit 0fd79b4) gave 0 extra clock edges, 0 decision flips and the same code at both methods in every run.
+24. **A SAR clock pulse made inside the delay's Schmitt trigger.** In CI's mismatch sample 9 at tt, 1.62 V and 27 C (commit fb0ecf9) sar_clock had an 18 ns pulse 0.42 us after a calclk edge, after calibration. The saved nodes showed the trigger's output jump from 0 to 1.29 V in one 35 ns step with the ramp at 0.87 V, 0.3 V above the trigger's falling threshold, and fall back within 18 ns. The ramp crossed the trigger's wide hysteresis (0.58 to 1.15 V) at about 1 V/us, so for about 0.5 us of every edge the trigger had two stable states, and one time step could end in either. The comparator alone, run 20 times at each method with different step sequences, gave extra edges in 12 of 20 runs at trapezoidal and 1 of 20 at gear, so gear was no cure. A long-channel inverter now reads the ramp and a second inverter sharpens its edge before the trigger, which gave 0 of 20 at both methods, and the same deck of sample 9 gives one edge per calclk edge at code 66. The delays moved by under 150 ns and stay in their ranges (sar_delay_ns 627, 822 and 506 ns at tt, slow and fast). Longer resistors to move the fast corner further from the lower ends of its ranges lost four held decisions at slow, in the step where evaluation ended and the SR latch let go, the held-latch hazard of failure 17, so the lengths stay. ``benches/methods.sh`` with 2 samples at -40, 27 and 85 C and the nominal circuit at both methods (18 runs, on the circuit of commit 0fd79b4) gave 0 extra clock edges, 0 decision flips and the same code at both methods in every run. The full run, 63 runs at each method over the 40 samples of the mismatch rows, the same 20 samples at 27 C and the nominal circuit, gave the same (Integration method, above).

@@ -195,13 +195,13 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
    * - R23
      - A DC offset inside the chopping envelope survives demodulation as (2D - 1) times itself, so the residual moves by about a tenth of the pre-chop offset for every 5% of duty error. In CI's mismatch sample 6 at 1.62 V and -40 C (commit 0dca845, 111 uV before chopping) the residual was 24.3 uV at 55% and 36.4 uV at 60%.
      - operating condition not stated
-     - Open. The mismatch bench takes the chop duty as a parameter (``duty``, 0.5 in CI) and ``make duty`` runs the 40 samples at 45 and 55%. The cascoded stack lowers the worst pre-chop offset of the 40 samples to 86 uV and the worst residual to 4.23 uV, so 45 to 55% is estimated to add about 9 uV. The datasheet states 50% until ``make duty`` has run.
-     - ``make duty`` (not yet run on this circuit).
+     - The mismatch bench takes the chop duty as a parameter (``duty``, 0.5 in CI). The cascoded stack (R20) lowered the worst pre-chop offset of the 40 samples to 86 uV and the worst residual to 4.23 uV, so 45 to 55% was estimated to add about 9 uV. The datasheet states 45 to 55%.
+     - ``make duty`` on the circuit of commit 0fd79b4: worst residual 11.29 uV at 45% and 10.96 uV at 55%, no sample breaking a binding row (design notes, Chop duty).
    * - R24
      - In CI's mismatch sample 9 at tt, 1.62 V and 27 C the SAR's clock had an 18 ns pulse 0.42 us after a calclk edge and its real edge 0.24 us later. The delay stages' Schmitt triggers read the RC ramp directly and sat inside their hysteresis for about 0.5 us of every edge, where one time step could end in either state, with either integration method (12 of 20 runs of the comparator alone with extra edges at trapezoidal, 1 of 20 at gear).
      - a pulse during the search adds a SAR step
      - Each delay stage reads its ramp with a long-channel inverter (0.42/1 devices, gain 100 to 160 at the threshold) and a second inverter, so the Schmitt trigger sees an edge of about a nanosecond. The resistors and plates are unchanged and the delays stay within their ranges. The calibration benches keep trapezoidal integration.
-     - the comparator alone, 0 of 20 runs with extra edges at either method; ``comparator`` bench row ``delay_edges`` (rises of sar_clock, early and late beyond those of calclk at a 1 us step cap) at every corner; rows ``sar_clock_edges``, ``sar_clock_edges_mismatch`` and ``model_sar_clock_edges``; ``benches/methods.sh``.
+     - the comparator alone, 0 of 20 runs with extra edges at either method; ``comparator`` bench row ``delay_edges`` (rises of sar_clock, early and late beyond those of calclk at a 1 us step cap) at every corner; rows ``sar_clock_edges``, ``sar_clock_edges_mismatch`` and ``model_sar_clock_edges``; the methods run on the circuit of commit 0fd79b4 (63 runs at each of trapezoidal and gear integration: the 40 samples of the mismatch rows, the same 20 samples at 27 C and the nominal circuit), 0 extra edges, 0 flips and the same code in every run (design notes, Integration method).
    * - R25
      - rst_n reached the SAR's asynchronous reset from the IP pin, with 100 ns edges through 1 kohm in every bench, while the SDC drove it from a buf_2.
      - integration fault

@@ -46,10 +46,10 @@ The input chopper CH1, the PMOS pair, the folding sinks and the folding-node cho
 | bridge source resistance | | 1 | | kohm |
 | load on out | | 10 | | pF |
 | chop frequency | | 100 | | kHz |
-| chop duty | | 50 | | % |
+| chop duty | 45 | 50 | 55 | % |
 | calclk frequency | | 10 | | kHz |
 
-A duty D other than 50% leaves about (2D - 1) times the pre-chop offset in the residual, because CH2's phases follow the chop pin. With the worst pre-chop offset of the 40 mismatch samples (86 uV), 45 or 55% would add about 9 uV. This is an estimate: `make duty`, which runs the 40 samples at both ends of that range, has not yet been run on this circuit, so no duty range other than 50% is stated.
+A duty D other than 50% leaves about (2D - 1) times the pre-chop offset in the residual, because CH2's phases follow the chop pin. Over the 40 mismatch samples at 45 and 55% duty (`make duty`, extracted, on the circuit of commit 0fd79b4) the worst residual is 11.29 uV and every binding row holds, with no decision flip and no extra SAR clock edge. The residual figures below are at 50%.
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high), fast (ff, 1.98 V, 85 C, resistors and capacitors low), and fs and sf (1.8 V, 27 C). Mismatch figures are fixed-seed samples at the typical process and 1.62 V.
 
