@@ -638,6 +638,38 @@ The 40 mismatch samples of the CI rows (signoff sim of the mismatch bench on the
 
 The clean-clone CI run of commit 0fd79b4 (SIGNOFF PASS for both configurations, 50 of 50 spec items, 3 of 3 faults) gave 4.29 uV worst and an rms of 1.99 and 1.60 uV, within 0.06 uV of this run. The samples are new draws, because the added devices change the order of the kit's mismatch draw (Mismatch draws, above). ``benches/samples.py`` prints these tables from a run's folder.
 
+Further samples
+~~~~~~~~~~~~~~~
+
+``make tail`` ran 50 further samples at each temperature of the mismatch rows (seeds 210001 to 210050, drawn apart from CI's) on the circuit of commit 0fd79b4 (extracted core, 100 runs, 73 min of wall time and 575 CPU minutes on 8 cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - temperature
+     - samples
+     - worst pre-chop (uV)
+     - worst residual (uV)
+     - rms residual (uV)
+     - samples over 5 uV
+     - samples breaking a binding row
+   * - -40 C
+     - 50
+     - 83.92
+     - 4.49
+     - 1.75
+     - 0
+     - 0
+   * - 85 C
+     - 50
+     - 107.99
+     - 3.76
+     - 1.44
+     - 0
+     - 0
+
+The stretch row holds in every sample, and the rms figures lie within 0.25 uV of the 40 CI samples'. The worst residual is seed 210009 at -40 C (4.49 uV, 45.9 uV before chopping), and the same seed is the worst at 85 C, so the residual follows the mismatch after CH2 more than the pre-chop offset. The codes range from 53 to 73.
+
 Chop duty
 ~~~~~~~~~
 
@@ -1215,6 +1247,8 @@ No run came near 10 minutes. The comparator's runs spend most of their time in t
 
 The clean-clone CI run of commit 0fd79b4 (``CI=true bash .ci/run``, empty HOME, 8 cores) took 81 min of wall time (make test done at 4863 s), with the spec check of signoff/vinull.toml at 4428 s and its faults at 374 s, while helpers' simulations shared the cores for part of it. Its CPU time was not measured. Single runs took up to 1186 s of wall time (the system bench at slow) and 640 to 750 s for a mismatch sample with eight side by side. On the same machine that day the fs nominal mismatch deck of the circuit before the cascodes took 553 s of CPU and that of the cascoded circuit 593 s, against about 100 s a mismatch run in the run of commit 0dca845, so the machine, not the circuit, set most of the increase, and neither the 30 minute target nor the 10 CPU minutes a run is shown for this commit.
 
+The later design runs on the same circuit, eight runs side by side and nothing else on the machine, took 5.9 CPU minutes a mismatch sample at trapezoidal integration (``make duty``, 80 runs, 475 CPU minutes; ``make tail``, 100 runs, 575 CPU minutes) and about 8 at gear (the methods run, 86 runs, 598 CPU minutes), with 5 to 6 minutes of wall time a run. At that rate the 40 samples of the mismatch rows alone take about 236 CPU minutes, so a CI run on this machine exceeds the 200 CPU minute budget before any other bench, against 74 minutes for the 42 mismatch runs of the CI run of commit 0dca845, before the cascoded stack, which by the fs comparison above adds about 7%.
+
 Windows
 -------
 
@@ -1223,7 +1257,7 @@ Each offset window was moved 20 us earlier in a copy of the system and mismatch 
 Crossings
 ---------
 
-``make crossings`` runs the system, loop, balance, bias_loop, startup, comparator and nominal mismatch benches (extracted core) at each crossing of the specification's ranges, from ``signoff/design/runs.toml``. At commit cff8d77 every row held at every crossing:
+``make crossings`` runs the system, loop, balance, bias_loop, startup, comparator and nominal mismatch benches (extracted core) at each crossing of the specification's ranges, from ``signoff/design/runs.toml``. At commit cff8d77 every row held at every crossing. It has not been run on the cascoded stack of commit 0fd79b4, so the table below is of the circuit before it, and so are those of ``make skew`` and ``make solvers`` below. The CI rows at the five corners and ``make margins`` are the stack's only figures at the ends of the ranges so far:
 
 .. list-table::
    :header-rows: 1

@@ -181,7 +181,7 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
      - The unchopped offset U, the mean of the two chop phases' static offsets, followed the devices after CH2. A threshold difference of the NMOS cascodes moved the fold nodes through CH2 and drove a current through the fold-node conductance, mostly the sinks' (3.1 uS at tt against the pair's gm of 344 uS), and a difference of the PMOS cascodes did the same through the load pair. ``sensitivity`` gave 9.35, 11.04 and 8.64 uV of U per mV on an NMOS cascode at tt, slow and fast, and 2.51, 3.60 and 2.13 on a PMOS cascode, and the chopped residual followed U in every sample (worst 12.28 uV and rms 6.0 uV at -40 C over the 40 samples of the CI run at commit fb0ecf9).
      - the stretch row missed in 16 of 40 samples
      - Each pair side drains through a PMOS cascode with its gate on vss, and each sink through an NMOS cascode biased from the sinks' own 5 uA reference by a 35 kohm drop (a wide-swing cascode mirror with a replica cascode on the diode). The NMOS cascode bias resistor is 70 kohm instead of 59, so the fold nodes leave room for both, and the PMOS one 114 kohm, so the load pair has 0.34 to 0.65 V. The core is redrawn with the new devices.
-     - ``sensitivity`` bench, rows ``sensitivity`` (every corner) and ``sensitivity_low_supply`` (1.62 V at -40 and 85 C), worst device at most 0.95 uV/mV; the 40 mismatch samples (worst residual 4.23 uV, rms 1.97 and 1.59 uV at -40 and 85 C, extracted core, commit 0fd79b4); ``make tail``.
+     - ``sensitivity`` bench, rows ``sensitivity`` (every corner) and ``sensitivity_low_supply`` (1.62 V at -40 and 85 C), worst device at most 0.95 uV/mV; the 40 mismatch samples (worst residual 4.23 uV, rms 1.97 and 1.59 uV at -40 and 85 C, extracted core, commit 0fd79b4); ``make tail`` on the same circuit (100 further samples, worst 4.49 uV, rms 1.75 and 1.44 uV, none over 5 uV).
    * - R21
      - ``benches/decisions.ctl`` measured dec from 150 ns after the evaluating edge to the SAR's edge. With a SAR delay under 150 ns the window ran backwards and ngspice returned 0 with no error, a missing evaluating edge kept the previous edge's value, and the file was sourced inside the control block, where the sign-off command's check of failed measures never read it.
      - the flip rows could not fail

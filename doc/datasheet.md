@@ -142,7 +142,7 @@ The mismatch rows run fixed-seed samples at the typical process and 1.62 V. The 
 | plate_high_mismatch: vdd less the highest miller plate level in calibration | at least 0 V | 40 | 0.3369 | 0.9015 | 0.3369 | 0 |
 | model_agreement_mismatch: the model's final trim code against the transistors', each from the sample's own block simulations | at most 1 LSB | 8 | 0 | 0 | 0 | 0 |
 
-The stretch row for the residual offset over mismatch (5 uV) is met in all 40 runs, with 4.29 uV at worst (rms 1.99 uV at -40 C and 1.60 uV at 85 C). Every other row, stretch rows included, is met. The row trial_settling_low_supply runs at the fast corner with the supply at 1.62 V.
+The stretch row for the residual offset over mismatch (5 uV) is met in all 40 runs, with 4.29 uV at worst (rms 1.99 uV at -40 C and 1.60 uV at 85 C). In 100 further samples at the same conditions (`make tail`, seeds 210001 to 210050 at each temperature, **extracted**, circuit of commit 0fd79b4) the worst residual is 4.49 uV, the rms 1.75 uV at -40 C and 1.44 uV at 85 C, and no sample exceeds 5 uV. Every other row, stretch rows included, is met. The row trial_settling_low_supply runs at the fast corner with the supply at 1.62 V.
 
 The drawn core alone (`signoff run signoff/core.toml`, **extracted**) passes DRC and LVS, has an area of 10745.7 um2 with 1388 fF of wiring capacitance, and gives an open-loop DC gain of 140.8, 138.4 and 137.5 dB at tt, slow and fast (limit at least 80 dB).
 
