@@ -1247,7 +1247,7 @@ No run came near 10 minutes. The comparator's runs spend most of their time in t
 
 The clean-clone CI run of commit 0fd79b4 (``CI=true bash .ci/run``, empty HOME, 8 cores) took 81 min of wall time (make test done at 4863 s), with the spec check of signoff/vinull.toml at 4428 s and its faults at 374 s, while helpers' simulations shared the cores for part of it. Its CPU time was not measured. Single runs took up to 1186 s of wall time (the system bench at slow) and 640 to 750 s for a mismatch sample with eight side by side. On the same machine that day the fs nominal mismatch deck of the circuit before the cascodes took 553 s of CPU and that of the cascoded circuit 593 s, against about 100 s a mismatch run in the run of commit 0dca845, so the machine, not the circuit, set most of the increase, and neither the 30 minute target nor the 10 CPU minutes a run is shown for this commit.
 
-The later design runs on the same circuit, eight runs side by side and nothing else on the machine, took 5.9 CPU minutes a mismatch sample at trapezoidal integration (``make duty``, 80 runs, 475 CPU minutes; ``make tail``, 100 runs, 575 CPU minutes) and about 8 at gear (the methods run, 86 runs, 598 CPU minutes), with 5 to 6 minutes of wall time a run. At that rate the 40 samples of the mismatch rows alone take about 236 CPU minutes, so a CI run on this machine exceeds the 200 CPU minute budget before any other bench, against 74 minutes for the 42 mismatch runs of the CI run of commit 0dca845, before the cascoded stack, which by the fs comparison above adds about 7%.
+The design runs on the same circuit (Further samples, Chop duty and Integration method, above), eight runs side by side with nothing else on the machine, took 5.9 CPU minutes a mismatch sample at trapezoidal integration and about 8 at gear. The clean-clone CI run of commit e44e10a (``CI=true bash .ci/run``, empty HOME, 8 cores, nothing else running; the circuit of commit 0fd79b4) passed in 64.8 min of wall time and 465 CPU minutes, with the spec check of signoff/vinull.toml at 3483 s and its faults at 365 s. Its longest runs were the system bench's, 730 to 834 s of wall time each with eight runs side by side (834 s at fs), so a single run needs about 14 CPU minutes, over the 10 minute budget, and the whole run is over both the 30 minute and the 200 CPU minute budgets. The 42 mismatch runs took 74 minutes in the CI run of commit 0dca845 and take about 250 now, of which the cascoded stack adds about 7% by the fs comparison above.
 
 Windows
 -------
