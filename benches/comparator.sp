@@ -129,7 +129,8 @@ echo "preset_start_ns = $&preset_start_ns"
 echo "preset_width_ns = $&preset_width_ns"
 
 * the sar clock's edge, 10 to 90 percent, from a second run of the first edge in 10 ps steps
-tran 10p 2u 0 10p
+* the first edge comes 0.6 to 0.9 us after calclk's
+tran 10p 1.2u 0 10p
 let supply = v(vdd)
 let low = 0.1*supply[0]
 let high = 0.9*supply[0]
