@@ -546,4 +546,8 @@ label_at vdd m2 [expr {$xch1+13.6}] $yvdd
 
 select top cell
 gds write core.gds
+
+# abstract: every label a pin
+port makeall
+lef write core.lef
 quit -noprompt
