@@ -17,14 +17,17 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # every layout that the configuration names, which signoff reads in place of the schematic
 LAYOUTS := $(shell sed -n 's/^layout *= *"\(.*\)"$$/\1/p' $(CONFIG))
 
-layout: build/layout/core.gds
+DRAWN := core feedback
+
+layout: $(DRAWN:%=build/layout/%.gds)
 
 # stdin from /dev/null, so a script error ends magic instead of leaving it at its prompt
-build/layout/core.gds: layout/core.tcl
+# each script writes its block's gds and lef
+build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
-	rm -f $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null >magic.log 2>&1
-	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+	rm -f $@ build/layout/$*.lef
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1
+	test -s $@ && test -s build/layout/$*.lef || { tail -20 build/layout/$*.log; exit 1; }
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/core.gds doc/core_layout.png

@@ -104,7 +104,4 @@ xrf97 rf96 rf97 vss sky130_fd_pr__res_high_po w=1.41 l=3.18
 xrf98 rf97 rf98 vss sky130_fd_pr__res_high_po w=1.41 l=3.18
 xrf99 rf98 fb vss sky130_fd_pr__res_high_po w=1.41 l=3.18
 
-* wire loads
-cwfb fb vss 9f
-
 .ends feedback

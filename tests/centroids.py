@@ -61,10 +61,8 @@ def parse(text):
         rest.pop(0)  # substrate
         # each terminal is a net, a length and its attributes
         terminals = rest[0::3]
-        if kind == "msubckt":
-            gate, others = terminals[0], terminals[1:]
-        else:
-            gate, others = None, terminals
+        # a transistor's first terminal is its gate, a resistor's its body
+        gate, others = terminals[0], terminals[1:]
         records.append({
             "model": model,
             "x": 0.5 * (x1 + x2) * scale,
@@ -81,7 +79,8 @@ def parse(text):
 
 def select(records, member):
     """Devices of one member: model substring, size, gate net, nets that its other terminals must
-    hold, and a net shared with the other terminals of another member (for nets with no label)."""
+    hold or avoid, and a net shared with the other terminals of another member (for nets with no
+    label)."""
     shared = None
     if "beside" in member:
         neighbour = member["beside"]
@@ -96,6 +95,8 @@ def select(records, member):
         if any(key in member and abs(record[key] - member[key]) > 1e-3 for key in ("w", "l")):
             continue
         if not all(net in record["nets"] for net in member.get("nets", [])):
+            continue
+        if any(net in record["nets"] for net in member.get("avoid", [])):
             continue
         if shared is not None and not shared & set(record["nets"]):
             continue

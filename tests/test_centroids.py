@@ -34,6 +34,13 @@ SETS = {
             "n": dict(SINK_CASCODE_N, count=13),
         },
     },
+    # one unit among 99: r1 can sit no nearer than half a pitch (0.95 um) to rf's centroid
+    "feedback": {
+        "r1_rf": {
+            "r1": {"model": "res_high_po", "nets": ["fb", "ref"], "count": 1},
+            "rf": {"model": "res_high_po", "avoid": ["ref", "vss"], "count": 99},
+        },
+    },
 }
 
 
