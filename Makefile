@@ -30,7 +30,7 @@ build/layout/%.gds: layout/%.tcl
 	test -s $@ && test -s build/layout/$*.lef || { tail -20 build/layout/$*.log; exit 1; }
 
 picture: layout
-	$(PYTHON_EXE) layout/picture.py build/layout/core.gds doc/core_layout.png
+	for block in $(DRAWN); do $(PYTHON_EXE) layout/picture.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; done
 
 system: rtl $(LAYOUTS)
 	signoff sim $(CONFIG) system --corner tt
