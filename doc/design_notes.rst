@@ -1249,6 +1249,18 @@ The clean-clone CI run of commit 0fd79b4 (``CI=true bash .ci/run``, empty HOME, 
 
 The design runs on the same circuit (Further samples, Chop duty and Integration method, above), eight runs side by side with nothing else on the machine, took 5.9 CPU minutes a mismatch sample at trapezoidal integration and about 8 at gear. The clean-clone CI run of commit e44e10a (``CI=true bash .ci/run``, empty HOME, 8 cores, nothing else running; the circuit of commit 0fd79b4) passed in 64.8 min of wall time and 465 CPU minutes, with the spec check of signoff/vinull.toml at 3483 s and its faults at 365 s. Its longest runs were the system bench's, 730 to 834 s of wall time each with eight runs side by side (834 s at fs), so a single run needs about 14 CPU minutes, over the 10 minute budget, and the whole run is over both the 30 minute and the 200 CPU minute budgets. The 42 mismatch runs took 74 minutes in the CI run of commit 0dca845 and take about 250 now, of which the cascoded stack adds about 7% by the fs comparison above.
 
+Where the time goes
+~~~~~~~~~~~~~~~~~~~
+
+The run folders of the CI run of commit e44e10a give the wall time of every run, and with eight runs side by side the sum is the CPU time. Of its 465 CPU minutes, the 42 mismatch runs took 231, the system bench 65, the model bench 48 and its skewed runs 19, the comparator bench 44, the trial bench 25, the sensitivity bench 9 and everything else 13.
+
+One mismatch run (sample 1 at -40 C, extracted core, the benches' setting) was cut at 300, 1020, 1160 and 1320 us in four copies run side by side. It took 170 s to 1320 us: 36 s to the end of the settling period at 300 us, 61 s for the search to 1020 us, 15 s static to 1160 us and 59 s for the 160 us of chopping. The run has 9190 accepted and 2922 rejected time points, 6.4 Newton iterations a point, and 75% of its time goes into evaluating the devices. Each calclk edge costs about 380 time points (the comparator, the SAR's delay chain, the preset and the trim switches), and each chop period about 250. The first 300 us took 26 s alone and 47.5 to 50 s with eight copies side by side, so eight runs at once take 1.9 times as long each as one alone. CPU minutes counted with eight runs side by side therefore include the machine's sharing.
+
+At 5.5 minutes of wall time a sample on average (up to 6.5) with eight side by side, the 40 mismatch samples alone need about 28 minutes of wall time on this machine, so the 30 minute target can't be met here while each sample runs the whole calibration (13 periods of the 10 kHz calibration clock) on transistors. The 30 minute and 200 CPU minute targets stay unmet on this machine. Two shorter benches were tried:
+
+- The comparator bench's decision run has no step cap, so ngspice caps its steps at the 10 ns output step (171,744 time points over 1710 us). At tt, each of its three transients run alone in a copy with two others beside it, the decision run took 145 s, the edge run 163 s and the delay stages' run 8 s. With a 100 ns cap the counts at tt were the same, but the sampling margin read 600.3 ns against 611.4 ns and the decision time 16.1 ns against 22.2 ns. That is a figure that moves with the step, so the 10 ns steps stay. The second run, which times the SAR clock's first edge in 10 ps steps, now stops at 1.2 us instead of 2 us, since the edge comes 0.6 to 0.9 us after calclk's (the SAR delay is 506 to 822 ns at the five corners). The rise that it reads (0.0849 ns at tt) did not change.
+- In the mismatch bench, starting the chopping 20 us earlier and reading the residual 60 us after it starts would save about 13% of a sample. On the waveforms of eight samples of the CI run, rerun with their output saved (seven of the eight with the largest residuals, and sample 5 at 85 C), the pre-chop offset at 1100 to 1120 us still lay up to 1.9 uV from its value at 1120 to 1160 us (sample 19 at -40 C), while the residual at 1220 to 1260 us lay within 0.16 uV of that at 1280 to 1320 us. The pre-chop window stays where the output has settled, and the residual window stays 120 us after chopping starts, so the bench is unchanged.
+
 Windows
 -------
 
