@@ -1587,5 +1587,5 @@ Failures and fixes
 20. **Slow trial after a run of drops.** In calibration the Miller branch is open, so stage 1 drives out1 as a bare high-impedance node. With out at the low rail for several trials, out1 sat near the top of its range, and a trial worth half a step (about 35 nA of net current at slow) took longer than the 50 us before evaluation to bring out back through ref, so the search could end one code low (``make skew``, slow, +0.4 mV, code 65 with 135.8 uV), and 2 of the 8 samples of ``model_agreement_mismatch`` ended one code below the model. Each trial now has about 99 us, and out1 is preset near its decision level at the start of each trial (Comparator, above). The ``trial`` bench shows a quarter-step trial after five trials at the other rail deciding correctly at every corner.
 21. **Calibration that depended on the solver's step.** The SAR sampled the SR latch's held, undriven node at the calclk edge where the StrongARM reset and the DAC switched, and with ngspice's defaults and a 1 us step cap the nominal circuit at ff, 1.62 V, 85 C ended at code 55 with 1592 uV before chopping. The tight settings that hid it (reltol 1e-4, chgtol 0.1 fC, 100 ns steps) cost about four times the CPU. The comparator now evaluates from the rising edge and the SAR samples 0.5 to 1 us later, while the StrongARM drives dec, and the benches run at the defaults with a 1 us cap (Solver settings, below).
 22. **Two SAR clock edges from one calclk edge.** The first cut of the SAR clock's delay used the narrow-hysteresis Schmitt trigger of the calclk input after its RC ramp. In mismatch samples 7 and 8 of the model bench at tt and 1.62 V, one step across the trigger's threshold left it half switched, and sar_clock rose at 120.43 and again at 120.59 us, so the synchronizer released one period early and the search started on the second edge. The ramp crosses the threshold slowly, so the delay stages' Schmitt triggers now have strong feedback (0.84/0.15 devices) and a wide hysteresis, and the same sample gives one edge per calclk edge. The calibration benches count the SAR clock's edges against the calclk edges (rows ``sar_clock_edges``, ``sar_clock_edges_mismatch`` and ``model_sar_clock_edges``).
-23. **Stretch row missed in 16 of 40 samples.** The residual followed the unchopped offset U of the devices after CH2, about 1.2 |U| + 0.3 uV sample by sample, and the NMOS cascodes gave 9.4 uV of U per mV of threshold difference at tt because the sinks' drain conductance at 0.29 V of VDS set the fold-node conductance. The pair and the sinks are now cascoded inside the CH2 envelope and the loads have more VDS (Residual after the demodulator, above, with the three attempts). The worst of the 40 samples is 4.23 uV.
+23. **Stretch row missed in 16 of 40 samples.** The residual followed the unchopped offset U of the devices after CH2, about 1.2 times the size of U plus 0.3 uV sample by sample, and the NMOS cascodes gave 9.4 uV of U per mV of threshold difference at tt because the sinks' drain conductance at 0.29 V of VDS set the fold-node conductance. The pair and the sinks are now cascoded inside the CH2 envelope and the loads have more VDS (Residual after the demodulator, above, with the three attempts). The worst of the 40 samples is 4.23 uV.
 24. **A SAR clock pulse made inside the delay's Schmitt trigger.** In CI's mismatch sample 9 at tt, 1.62 V and 27 C (commit fb0ecf9) sar_clock had an 18 ns pulse 0.42 us after a calclk edge, after calibration. The saved nodes showed the trigger's output jump from 0 to 1.29 V in one 35 ns step with the ramp at 0.87 V, 0.3 V above the trigger's falling threshold, and fall back within 18 ns. The ramp crossed the trigger's wide hysteresis (0.58 to 1.15 V) at about 1 V/us, so for about 0.5 us of every edge the trigger had two stable states, and one time step could end in either. The comparator alone, run 20 times at each method with different step sequences, gave extra edges in 12 of 20 runs at trapezoidal and 1 of 20 at gear, so gear was no cure. A long-channel inverter now reads the ramp and a second inverter sharpens its edge before the trigger, which gave 0 of 20 at both methods, and the same deck of sample 9 gives one edge per calclk edge at code 66. The delays moved by under 150 ns and stay in their ranges (sar_delay_ns 627, 822 and 506 ns at tt, slow and fast). Longer resistors to move the fast corner further from the lower ends of its ranges lost four held decisions at slow, in the step where evaluation ended and the SR latch let go, the held-latch hazard of failure 17, so the lengths stay. ``benches/methods.sh`` with 2 samples at -40, 27 and 85 C and the nominal circuit at both methods (18 runs, on the circuit of commit 0fd79b4) gave 0 extra clock edges, 0 decision flips and the same code at both methods in every run. The full run, 63 runs at each method over the 40 samples of the mismatch rows, the same 20 samples at 27 C and the nominal circuit, gave the same (Integration method, above).
