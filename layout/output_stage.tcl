@@ -190,7 +190,7 @@ foreach {xs ys net} $stubs {
 
 # miller: rz's lower head down to the bottom plates' joined top edge
 rect m3 0 [expr {$ycap-0.2}] [expr {$xcc2+88.46}] [expr {$ycap+1.0}]
-rect m3 88.0 0.5 [expr {$xcc2+0.5}] [expr {$ycap-0.2}]
+rect m3 88.0 0.5 [expr {$xcc2+0.5}] [expr {$ycap+1.0}]
 rect m2 [expr {$xmiller-0.1}] [expr {$ycap+0.5}] [expr {$xmiller+0.1}] [expr {$yrow+1.0}]
 via2 $xmiller [expr {$ycap+0.5}]
 
