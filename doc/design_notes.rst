@@ -168,6 +168,39 @@ The sinks are two rows of fingers of 7.55/4, interleaved p and n, each row split
 
 The fold nodes carry less wiring than before (176 and 175 fF), because the pair's long drain straps now sit on drain_p and drain_n, behind the cascodes. In the same configuration the extracted core gives a DC gain of 140.78, 138.41 and 137.50 dB at tt, slow and fast, against 119.62, 119.25 and 117.12 dB without the cascodes. ``layout/picture.py`` draws ``doc/core_layout.png`` from the built GDS.
 
+Four more blocks are drawn in the same way, each by its own script, and each is judged alone by its own configuration with one row that its extraction can move. Every script writes its GDS and then, with every port label made a pin, a LEF abstract, which passes signoff's lef check. ``tests/test_centroids.py`` extracts each built GDS flat with Magic and prints the distance between the centroids of the members of each matched set, and fails a set whose centroids lie more than 1 um apart. The figures below are of the runs of ``signoff run`` on each configuration at commit 3234046 (extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - drawn
+     - area (um2)
+     - wiring (fF)
+     - row, tt / slow / fast
+   * - load (``layout/load.tcl``)
+     - NMOS cascodes (4 units of 2 x 10/2 a side), PMOS cascodes (4 units of 2 x 12.5/1) and the load pair (4 fingers of 5/2 a side), each in one common-centroid row with a dummy at each end; CH3 mirrored; the balance amplifier's units in one row (replica and sense 0.33 units apart, since three of each can't share a centroid in one row); the bias resistors as series bodies
+     - 6385
+     - 478
+     - balance phase margin 76.8 / 81.7 / 68.5 deg (at least 55)
+   * - trim DAC (``layout/trim_dac.tcl``)
+     - 161 unit fingers of 2.5/8 in a 7 by 23 array inside a ring of 64 dummies, each row mirrored about its middle and row r equal to row 6 - r, so every group, the half step and the reference share the array's centre (bit 0 is the centre finger, the half step's two fingers on either side of it); steering pairs and bit inverters in a column beside it, with the fold_p and fold_n trunks mirrored about it
+     - 16106
+     - 2803
+     - step at the major carry 0.967 / 0.956 / 0.970 units (0.5 to 1.5)
+   * - divider (``layout/feedback.tcl``)
+     - 100 units of 1.41/3.18 in one row with R1 in the middle and two shorted dummies at each end; Rf's units joined head to head by equal metal 1 bridges, with one metal 2 strap over R1
+     - 1757
+     - 133
+     - ratio 99.9997 / 99.9998 / 99.9998 (99.9 to 100.1)
+   * - output stage (``layout/output_stage.tcl``)
+     - Cc's two MIM plates side by side, a metal 3 channel above them, and one row of devices above it: the source (xpod as the first finger of a 16-finger row with xpo), the 10-finger NMOS, the Miller switch, the plate hold, the preset devices and Rz beside the plates
+     - 22487
+     - 1937
+     - main loop phase margin 87.3 / 91.8 / 85.6 deg (at least 55)
+
+R1 is one unit among 99, so it can sit no nearer than half a pitch (0.95 um) to the centroid of Rf in one row, which the centroid test prints. Of the output stage's wiring, 1.30 pF lies between the metal 4 of the plate and the MIM bottom plates (miller), in parallel with Cc, which adds about 4% to Cc. The main loop's unity gain falls by about 5% and its phase margin does not move at tt against the schematic output stage (86.9 deg). The whole circuit (signoff/vinull.toml) takes each of the five drawn blocks from its extraction, so their wire-load estimates are gone from the schematics. Every other block keeps its estimate.
+
 Wire loads
 ----------
 
@@ -1269,7 +1302,7 @@ Each offset window was moved 20 us earlier in a copy of the system and mismatch 
 Crossings
 ---------
 
-``make crossings`` runs the system, loop, balance, bias_loop, startup, comparator and nominal mismatch benches (extracted core) at each crossing of the specification's ranges, from ``signoff/design/runs.toml``. At commit cff8d77 every row held at every crossing. It has not been run on the cascoded stack of commit 0fd79b4, so the table below is of the circuit before it, and so are those of ``make skew`` and ``make solvers`` below. The CI rows at the five corners and ``make margins`` are the stack's only figures at the ends of the ranges so far:
+``make crossings`` runs the system, loop, balance, bias_loop, startup, comparator and nominal mismatch benches at each crossing of the specification's ranges, from ``signoff/design/runs.toml``. It ran on the benches of commit 5519b9b and the circuit of commit 0fd79b4 ( extracted core, every other block a schematic with its wire loads, before the divider, load, trim DAC and output stage were drawn), five runs side by side, in 29 min of wall time and 132 CPU minutes. Every calibration ended at code 63 with no decision flip and one SAR clock edge for each calclk edge, and every row held at every crossing but one: at ss with passives low, 1.62 V and -40 C the comparator bench counted 2 lost held decisions (failure 25, below).
 
 .. list-table::
    :header-rows: 1
@@ -1283,29 +1316,29 @@ Crossings
      - ss, passives low, 1.62 V, -40 C
      - ff, passives high, 1.98 V, 85 C
    * - step (mV)
-     - 99.99
      - 100.00
      - 100.01
      - 100.01
+     - 100.02
+     - 100.02
+     - 100.02
      - 100.01
-     - 100.01
-     - 100.00
    * - residual offset (uV)
-     - 0.54
-     - 0.22
-     - 0.43
-     - 0.20
-     - 0.43
-     - 0.64
      - 0.18
+     - 0.07
+     - 0.18
+     - 0.09
+     - 0.07
+     - 0.18
+     - 0.03
    * - ripple (mV pp)
-     - 2.23
-     - 2.51
-     - 3.31
-     - 3.92
-     - 1.30
-     - 3.55
-     - 2.08
+     - 2.48
+     - 2.60
+     - 3.41
+     - 4.15
+     - 1.31
+     - 3.87
+     - 1.96
    * - system code
      - 63
      - 63
@@ -1323,61 +1356,69 @@ Crossings
      - 63
      - 63
    * - nominal pre-chop (uV)
-     - 36.4
-     - 33.3
-     - 44.6
-     - 62.0
-     - 11.5
-     - 36.7
-     - 33.0
+     - 38.1
+     - 33.5
+     - 45.3
+     - 62.2
+     - 11.9
+     - 37.2
+     - 33.5
+   * - nominal residual (uV)
+     - 0.22
+     - 0.06
+     - 0.17
+     - 0.04
+     - 0.08
+     - 0.16
+     - 0.00
    * - plate lowest (V)
-     - 0.64
-     - 0.56
-     - 0.60
      - 0.57
-     - 0.63
-     - 0.66
+     - 0.47
+     - 0.51
+     - 0.50
      - 0.55
+     - 0.59
+     - 0.46
    * - plate below vdd (V)
      - 0.40
-     - 0.35
-     - 0.28
+     - 0.42
+     - 0.34
+     - 0.57
      - 0.55
-     - 0.54
-     - 0.36
-     - 0.75
+     - 0.37
+     - 0.77
    * - DC gain (dB)
-     - 119.3
-     - 117.0
-     - 117.8
-     - 119.3
-     - 119.9
-     - 119.3
-     - 117.5
+     - 138.4
+     - 136.6
+     - 137.5
+     - 140.5
+     - 140.9
+     - 137.6
+     - 138.7
    * - phase margin (deg)
-     - 92.1
-     - 88.3
-     - 89.1
-     - 87.8
+     - 91.3
+     - 87.3
      - 88.1
-     - 91.7
-     - 89.4
+     - 86.6
+     - 87.0
+     - 90.6
+     - 88.7
    * - crossover (MHz)
-     - 1.33
-     - 1.85
+     - 1.36
      - 1.89
-     - 1.81
-     - 1.83
-     - 2.35
-     - 1.51
+     - 1.92
+     - 1.85
+     - 1.86
+     - 2.41
+     - 1.53
    * - balance margin (deg)
-     - 79.7
+     - 80.9
+     - 75.0
+     - 75.4
      - 76.0
-     - 75.8
-     - 75.8
-     - 75.6
-     - 72.7
-     - 79.0
+     - 76.1
+     - 74.5
+     - 77.9
    * - beta multiplier gain (dB)
      - -6.81
      - -6.70
@@ -1387,13 +1428,13 @@ Crossings
      - -6.49
      - -6.91
    * - start-up (us)
-     - 1.52
-     - 1.54
-     - 1.75
-     - 1.23
-     - 1.47
-     - 0.96
-     - 1.68
+     - 2.18
+     - 1.80
+     - 1.76
+     - 1.19
+     - 1.58
+     - 1.50
+     - 1.73
    * - wrong decisions
      - 0
      - 0
@@ -1402,14 +1443,30 @@ Crossings
      - 0
      - 0
      - 0
-   * - hold margin (us)
-     - 49.93
-     - 49.97
-     - 49.95
-     - 49.96
-     - 49.97
-     - 49.94
-     - 49.97
+   * - lost held decisions
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 2
+     - 0
+   * - sampling margin (ns)
+     - 762
+     - 633
+     - 574
+     - 656
+     - 555
+     - 450
+     - 829
+   * - SAR clock rise (ns)
+     - 0.120
+     - 0.091
+     - 0.110
+     - 0.093
+     - 0.080
+     - 0.119
+     - 0.074
 
 Earlier comparators missed here. The nominal circuit at ff, 1.62 V, 85 C ended calibration at codes from 31 to 62, and at ff with passives high the comparator bench gave one wrong decision, until the calibration benches resolved logic transitions (failure 17).
 
@@ -1589,3 +1646,4 @@ Failures and fixes
 22. **Two SAR clock edges from one calclk edge.** The first cut of the SAR clock's delay used the narrow-hysteresis Schmitt trigger of the calclk input after its RC ramp. In mismatch samples 7 and 8 of the model bench at tt and 1.62 V, one step across the trigger's threshold left it half switched, and sar_clock rose at 120.43 and again at 120.59 us, so the synchronizer released one period early and the search started on the second edge. The ramp crosses the threshold slowly, so the delay stages' Schmitt triggers now have strong feedback (0.84/0.15 devices) and a wide hysteresis, and the same sample gives one edge per calclk edge. The calibration benches count the SAR clock's edges against the calclk edges (rows ``sar_clock_edges``, ``sar_clock_edges_mismatch`` and ``model_sar_clock_edges``).
 23. **Stretch row missed in 16 of 40 samples.** The residual followed the unchopped offset U of the devices after CH2, about 1.2 times the size of U plus 0.3 uV sample by sample, and the NMOS cascodes gave 9.4 uV of U per mV of threshold difference at tt because the sinks' drain conductance at 0.29 V of VDS set the fold-node conductance. The pair and the sinks are now cascoded inside the CH2 envelope and the loads have more VDS (Residual after the demodulator, above, with the three attempts). The worst of the 40 samples is 4.23 uV.
 24. **A SAR clock pulse made inside the delay's Schmitt trigger.** In CI's mismatch sample 9 at tt, 1.62 V and 27 C (commit fb0ecf9) sar_clock had an 18 ns pulse 0.42 us after a calclk edge, after calibration. The saved nodes showed the trigger's output jump from 0 to 1.29 V in one 35 ns step with the ramp at 0.87 V, 0.3 V above the trigger's falling threshold, and fall back within 18 ns. The ramp crossed the trigger's wide hysteresis (0.58 to 1.15 V) at about 1 V/us, so for about 0.5 us of every edge the trigger had two stable states, and one time step could end in either. The comparator alone, run 20 times at each method with different step sequences, gave extra edges in 12 of 20 runs at trapezoidal and 1 of 20 at gear, so gear was no cure. A long-channel inverter now reads the ramp and a second inverter sharpens its edge before the trigger, which gave 0 of 20 at both methods, and the same deck of sample 9 gives one edge per calclk edge at code 66. The delays moved by under 150 ns and stay in their ranges (sar_delay_ns 627, 822 and 506 ns at tt, slow and fast). Longer resistors to move the fast corner further from the lower ends of its ranges lost four held decisions at slow, in the step where evaluation ended and the SR latch let go, the held-latch hazard of failure 17, so the lengths stay. ``benches/methods.sh`` with 2 samples at -40, 27 and 85 C and the nominal circuit at both methods (18 runs, on the circuit of commit 0fd79b4) gave 0 extra clock edges, 0 decision flips and the same code at both methods in every run. The full run, 63 runs at each method over the 40 samples of the mismatch rows, the same 20 samples at 27 C and the nominal circuit, gave the same (Integration method, above).
+25. **A held decision lost at one crossing, with the step.** In ``make crossings`` (circuit of commit 0fd79b4) the comparator bench at ss, passives low, 1.62 V, -40 C counted 2 lost held decisions, at the evaluations of 200 and 500 us. In that run, whose steps are at most 10 ns, evaluate fell, reset rose, latch_below fell and won_below_n rose inside one step 70 ns after the SAR's edge, and the SR latch ended with dec high while out stayed 277 mV below ref. The same bench run to 206 us in 1 ns steps kept dec low through the release and up to the next evaluation. The set input's release and the StrongARM's reset are one gate apart, so a step that spans both leaves the latch's state to the solver. The SAR has sampled dec 70 ns earlier, so no code changes, and the five CI corners count none. Not mended yet: the set inputs should be released several gate delays before the reset (for example by gating them with a phase that ends ahead of evaluate), and the bench should then show no lost decision at 10 ns and 1 ns steps at every crossing.

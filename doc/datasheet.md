@@ -2,7 +2,7 @@
 
 vinull amplifies the output of a strain-gauge bridge by a non-inverting gain of 100 around a 0.3 V reference, on SKY130 with 1.8 V devices. At power-up a 7-bit successive-approximation search trims the input stage's offset with a current at its folding nodes. The amplifier then chops at 100 kHz, which removes what the trim leaves, and because the pre-chop offset is already small the output ripple stays small without a ripple filter. The residual input offset is under 25 uV at every corner and over mismatch.
 
-Every figure in this datasheet names its source: **extracted** (the drawn core extracted with its wiring capacitance, the other blocks as schematics), **schematic** (every block as a schematic with estimated wire loads) or **model** (the real-number model). Unless a line says otherwise, figures come from the CI run at commit 0fd79b4 (`CI=true bash .ci/run` in a fresh clone, this machine's ngspice), whose `signoff run` of both configurations ended in SIGNOFF PASS.
+Every figure in this datasheet names its source: **extracted** (the five drawn blocks, core, load, trim DAC, divider and output stage, extracted with their wiring capacitance, the other blocks as schematics with estimated wire loads), **schematic** (every block as a schematic with estimated wire loads) or **model** (the real-number model). Unless a line says otherwise, figures come from the CI run at commit 0fd79b4 (`CI=true bash .ci/run` in a fresh clone, this machine's ngspice), whose `signoff run` of both configurations ended in SIGNOFF PASS.
 
 ## Block diagram
 
@@ -86,7 +86,7 @@ In calibration a half unit of the trim DAC sits on the other folding node, so th
 
 ## Electrical characteristics
 
-Every row of the specification and of the project is listed with its limit, its figure at each corner where it runs, its worst value and whether it is met. Stretch rows gate nothing and are listed met or missed. Whole-circuit figures are **extracted**: the drawn core is its extracted netlist and every other block is its schematic. The tables were printed by `model/characteristics.py` from that run's `spec/values.csv`.
+Every row of the specification and of the project is listed with its limit, its figure at each corner where it runs, its worst value and whether it is met. Stretch rows gate nothing and are listed met or missed. Whole-circuit figures are **extracted**: each drawn block is its extracted netlist and every other block is its schematic. The tables were printed by `model/characteristics.py` from that run's `spec/values.csv`.
 
 | row | limit | tt | slow | fast | fs | sf | worst | met |
 |---|---|---|---|---|---|---|---|---|
@@ -145,6 +145,15 @@ The mismatch rows run fixed-seed samples at the typical process and 1.62 V. The 
 The stretch row for the residual offset over mismatch (5 uV) is met in all 40 runs, with 4.29 uV at worst (rms 1.99 uV at -40 C and 1.60 uV at 85 C). In 100 further samples at the same conditions (`make tail`, seeds 210001 to 210050 at each temperature, **extracted**, circuit of commit 0fd79b4) the worst residual is 4.49 uV, the rms 1.75 uV at -40 C and 1.44 uV at 85 C, and no sample exceeds 5 uV. Every other row, stretch rows included, is met. The row trial_settling_low_supply runs at the fast corner with the supply at 1.62 V.
 
 The drawn core alone (`signoff run signoff/core.toml`, **extracted**) passes DRC and LVS, has an area of 10745.7 um2 with 1388 fF of wiring capacitance, and gives an open-loop DC gain of 140.8, 138.4 and 137.5 dB at tt, slow and fast (limit at least 80 dB).
+
+Each other drawn block passes DRC, LVS and the LEF check in its own configuration (**extracted**, commit 3234046), with one row on the block alone:
+
+| block | area (um2) | wiring (fF) | row | tt | slow | fast |
+|---|---|---|---|---|---|---|
+| load | 6385 | 478 | balance loop phase margin, at least 55 deg | 76.8 | 81.7 | 68.5 |
+| trim DAC | 16106 | 2803 | step at the major carry (63 to 64), 0.5 to 1.5 units | 0.967 | 0.956 | 0.970 |
+| divider | 1757 | 133 | 1 + Rf/R1, 99.9 to 100.1 | 99.9997 | 99.9998 | 99.9998 |
+| output stage | 22487 | 1937 | main loop phase margin, at least 55 deg | 87.3 | 91.8 | 85.6 |
 
 The input noise is a `.noise` estimate of the chopped floor with static choppers, because ngspice has no periodic noise analysis. Every calibration bench runs at ngspice's default tolerances with a 1 us step cap.
 
@@ -208,9 +217,17 @@ The pre-chop and residual offsets of the 40 mismatch runs at 1.62 V, -40 and 85 
 
 ![mismatch](mismatch.png)
 
-`model/plots.py` draws these plots (`make plots`), and each names the run that made it. The core's layout is drawn by `layout/picture.py`:
+`model/plots.py` draws these plots (`make plots`), and each names the run that made it. The layouts of the drawn blocks are drawn by `layout/picture.py`:
 
 ![core layout](core_layout.png)
+
+![load layout](load_layout.png)
+
+![trim DAC layout](trim_dac_layout.png)
+
+![output stage layout](output_stage_layout.png)
+
+![divider layout](feedback_layout.png)
 
 ## Runs
 
