@@ -23,7 +23,7 @@ layout: $(DRAWN:%=build/layout/%.gds)
 
 # stdin from /dev/null, so a script error ends magic instead of leaving it at its prompt
 # each script writes its block's gds and lef
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/procs.tcl
 	mkdir -p build/layout
 	rm -f $@ build/layout/$*.lef
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1

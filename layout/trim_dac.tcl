@@ -1,56 +1,7 @@
 load trim_dac -silent
 units internal
 snap internal
-
-proc um {value} { return [format %.3fum $value] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-    rect m1 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
-    rect m2 [expr {$x-0.18}] [expr {$y-0.13}] [expr {$x+0.18}] [expr {$y+0.13}]
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-    rect m2 [expr {$x-0.19}] [expr {$y-0.14}] [expr {$x+0.19}] [expr {$y+0.14}]
-    rect m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
-}
-
-proc strap {y x1 x2} {
-    rect m2 [expr {min($x1,$x2)-0.2}] [expr {$y-0.15}] [expr {max($x1,$x2)+0.2}] [expr {$y+0.15}]
-}
-
-proc trunk {x y1 y2} {
-    rect m3 [expr {$x-0.2}] [expr {min($y1,$y2)-0.2}] [expr {$x+0.2}] [expr {max($y1,$y2)+0.2}]
-}
-
-proc stub {x y1 y2} {
-    rect m1 [expr {$x-0.13}] [expr {min($y1,$y2)}] [expr {$x+0.13}] [expr {max($y1,$y2)}]
-}
-
-proc li {x y1 y2} {
-    rect li [expr {$x-0.085}] [expr {min($y1,$y2)}] [expr {$x+0.085}] [expr {max($y1,$y2)}]
-}
-
-proc padvia {x ypad dir} {
-    set y [expr {$ypad+0.065*$dir}]
-    via1 $x $y
-    stub $x [expr {$ypad-0.115*$dir}] [expr {$ypad+0.245*$dir}]
-    return $y
-}
-
-proc tap {kind x1 x2 y} {
-    rect ${kind}d $x1 [expr {$y-0.205}] $x2 [expr {$y+0.205}]
-    rect ${kind}c [expr {$x1+0.12}] [expr {$y-0.085}] [expr {$x2-0.12}] [expr {$y+0.085}]
-    rect li [expr {$x1+0.04}] [expr {$y-0.085}] [expr {$x2-0.04}] [expr {$y+0.085}]
-    rect mcon [expr {$x1+0.2}] [expr {$y-0.085}] [expr {$x2-0.2}] [expr {$y+0.085}]
-    rect m1 [expr {$x1+0.14}] [expr {$y-0.115}] [expr {$x2-0.14}] [expr {$y+0.115}]
-}
+source [file join [file dirname [info script]] procs.tcl]
 
 proc label_at {name layer x y {port 0}} {
     box values [um $x] [um $y] [um $x] [um $y]
