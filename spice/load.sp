@@ -48,4 +48,13 @@ xnrm balance bias_rep vss vss sky130_fd_pr__nfet_01v8 w=2.22 l=1 ad=0.64 as=0.64
 xrmg mirror coupling vss sky130_fd_pr__res_high_po w=1 l=30
 xcmg coupling load_gate sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
+* wire loads
+cwcp casc_p vss 20f
+cwcn casc_n vss 20f
+cwo1 out1 vss 50f
+cwmr mirror vss 30f
+cwba balance vss 10f
+cwlg load_gate vss 10f
+cwcu coupling vss 10f
+
 .ends load

@@ -64,4 +64,10 @@ xph halfstep bias_dac halfstep_mid vdd sky130_fd_pr__pfet_01v8 w=2.5 l=8 nf=1 ad
 xphp fold_p calon halfstep vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xphn fold_n calonb halfstep vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* wire loads
+* the gate network of the 161 unit fingers, scaled by finger from the core's extracted sinks
+cwbd bias_dac vss 500f
+cwfp fold_p vss 18f
+cwfn fold_n vss 18f
+
 .ends trim_dac

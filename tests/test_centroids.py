@@ -34,33 +34,6 @@ SETS = {
             "n": dict(SINK_CASCODE_N, count=13),
         },
     },
-    "load": {
-        "nmos_cascodes": {
-            "p": {"model": "nfet", "gate": "bias_cascn", "nets": ["out1", "casc_p"], "count": 8},
-            "n": {"model": "nfet", "gate": "bias_cascn", "nets": ["mirror", "casc_n"], "count": 8},
-        },
-        "pmos_cascodes": {
-            "out": {"model": "pfet", "gate": "bias_cascp", "nets": ["out1", "drain_out"], "count": 8},
-            "ref": {"model": "pfet", "gate": "bias_cascp", "nets": ["mirror", "drain_ref"], "count": 8},
-        },
-        "load_pair": {
-            "a": {"model": "pfet", "gate": "load_gate", "nets": ["load_a"], "count": 4},
-            "b": {"model": "pfet", "gate": "load_gate", "nets": ["load_b"], "count": 4},
-        },
-    },
-    # each binary group and the half step against the reference
-    "trim_dac": {
-        f"group{bit}": {
-            "reference": {"gate": "bias_dac", "nets": ["bias_dac", "vdd"], "count": 32},
-            "group": {"gate": "bias_dac", "nets": [f"group{bit}"], "count": 2**bit},
-        }
-        for bit in range(7)
-    } | {
-        "half_step": {
-            "reference": {"gate": "bias_dac", "nets": ["bias_dac", "vdd"], "count": 32},
-            "half": {"gate": "bias_dac", "nets": ["halfstep_mid"], "count": 2},
-        },
-    },
     # one unit among 99: r1 can sit no nearer than half a pitch (0.95 um) to rf's centroid
     "feedback": {
         "r1_rf": {
