@@ -168,7 +168,7 @@ The sinks are two rows of fingers of 7.55/4, interleaved p and n, each row split
 
 The fold nodes carry less wiring than before (176 and 175 fF), because the pair's long drain straps now sit on drain_p and drain_n, behind the cascodes. In the same configuration the extracted core gives a DC gain of 140.78, 138.41 and 137.50 dB at tt, slow and fast, against 119.62, 119.25 and 117.12 dB without the cascodes. ``layout/picture.py`` draws ``doc/core_layout.png`` from the built GDS.
 
-Four more blocks are drawn in the same way, each by its own script, and each is judged alone by its own configuration with one row that its extraction can move. Every script writes its GDS and then, with every port label made a pin, a LEF abstract, which passes signoff's lef check. ``tests/test_centroids.py`` extracts each built GDS flat with Magic and prints the distance between the centroids of the members of each matched set, and fails a set whose centroids lie more than 1 um apart. The figures below are of the runs of ``signoff run`` on each configuration at commit 3234046 (extracted).
+Four more blocks are drawn in the same way, each by its own script, and each is judged alone by its own configuration with one row that its extraction can move. The divider and the output stage are on main. The load and the trim DAC are on the branch draw-load-dac (below). Every script writes its GDS and then, with every port label made a pin, a LEF abstract, which passes signoff's lef check. ``tests/test_centroids.py`` extracts each built GDS flat with Magic and prints the distance between the centroids of the members of each matched set, and fails a set whose centroids lie more than 1 um apart. The figures below are of the runs of ``signoff run`` on each configuration at commit 3234046 (extracted).
 
 .. list-table::
    :header-rows: 1
@@ -178,12 +178,12 @@ Four more blocks are drawn in the same way, each by its own script, and each is 
      - area (um2)
      - wiring (fF)
      - row, tt / slow / fast
-   * - load (``layout/load.tcl``)
+   * - load (``layout/load.tcl``, branch draw-load-dac)
      - NMOS cascodes (4 units of 2 x 10/2 a side), PMOS cascodes (4 units of 2 x 12.5/1) and the load pair (4 fingers of 5/2 a side), each in one common-centroid row with a dummy at each end; CH3 mirrored; the balance amplifier's units in one row (replica and sense 0.33 units apart, since three of each can't share a centroid in one row); the bias resistors as series bodies
      - 6385
      - 478
      - balance phase margin 76.8 / 81.7 / 68.5 deg (at least 55)
-   * - trim DAC (``layout/trim_dac.tcl``)
+   * - trim DAC (``layout/trim_dac.tcl``, branch draw-load-dac)
      - 161 unit fingers of 2.5/8 in a 7 by 23 array inside a ring of 64 dummies, each row mirrored about its middle and row r equal to row 6 - r, so every group, the half step and the reference share the array's centre (bit 0 is the centre finger, the half step's two fingers on either side of it); steering pairs and bit inverters in a column beside it, with the fold_p and fold_n trunks mirrored about it
      - 16106
      - 2803
@@ -199,7 +199,9 @@ Four more blocks are drawn in the same way, each by its own script, and each is 
      - 1937
      - main loop phase margin 87.3 / 91.8 / 85.6 deg (at least 55)
 
-R1 is one unit among 99, so it can sit no nearer than half a pitch (0.95 um) to the centroid of Rf in one row, which the centroid test prints. Of the output stage's wiring, 1.30 pF lies between the metal 4 of the plate and the MIM bottom plates (miller), in parallel with Cc, which adds about 4% to Cc. The main loop's unity gain falls by about 5% and its phase margin does not move at tt against the schematic output stage (86.9 deg). The whole circuit (signoff/vinull.toml) takes each of the five drawn blocks from its extraction, so their wire-load estimates are gone from the schematics. Every other block keeps its estimate.
+R1 is one unit among 99, so it can sit no nearer than half a pitch (0.95 um) to the centroid of Rf in one row, which the centroid test prints. Of the output stage's wiring, 1.30 pF lies between the metal 4 of the plate and the MIM bottom plates (miller), in parallel with Cc, which adds about 4% to Cc. The main loop's unity gain falls by about 5% and its phase margin does not move at tt against the schematic output stage (86.9 deg). The whole circuit (signoff/vinull.toml) takes the core, the divider and the output stage from their extractions, so those schematics carry no wire-load estimate. Every other block keeps its estimate.
+
+With the load and the trim DAC extracted as well (commit 3234046), the whole circuit had 867 devices in place of about 580, most of them the DAC's 161 unit fingers and 64 dummies and the load's fingers, each a device of its own in the extracted netlist. In the clean-clone CI run of that commit, stopped after 17 minutes, a mismatch sample took 11.0 to 11.6 min with eight runs side by side (5.5 min on average before) and no system run had ended after 16 min, near the 30 minute limit of a single run. So main keeps the schematic load and DAC with their wire loads, and the two layouts, their configurations and their centroid sets stay on the branch draw-load-dac. A netlist of the project's own that merges each set of parallel fingers and drops the shorted dummies, named by ``extracted`` in the block's entry, would bring the device count back near the schematic's. It is not written yet.
 
 Wire loads
 ----------
