@@ -17,7 +17,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # every layout that the configuration names, which signoff reads in place of the schematic
 LAYOUTS := $(shell sed -n 's/^layout *= *"\(.*\)"$$/\1/p' $(CONFIG))
 
-DRAWN := core feedback output_stage
+DRAWN := core feedback
 
 layout: $(DRAWN:%=build/layout/%.gds)
 

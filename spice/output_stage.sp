@@ -44,4 +44,10 @@ xcc1 plate miller sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
 xcc2 plate miller sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6
 xrz miller out vss sky130_fd_pr__res_high_po w=2.85 l=4
 
+* wire loads
+cwml miller vss 20f
+cwpl plate vss 20f
+cwpr preset_level vss 10f
+cwout out vss 50f
+
 .ends output_stage
