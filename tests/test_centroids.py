@@ -69,9 +69,21 @@ def test_matched_set_is_centred(extracted, cell, name):
     assert worst <= TOLERANCE_UM
 
 
-# abba fingers are centred, aabb fingers 10 um apart
+# abba fingers are centred, aabb fingers 10 um apart (5 nm units)
+def rows_text():
+    lines = ["scale 1000 1 500000"]
+    for y, nets in ((0, "out_a out_b out_b out_a"), (2000, "row_a row_a row_b row_b")):
+        for k, net in enumerate(nets.split()):
+            x = 1000 * k
+            lines.append(
+                f'device msubckt sky130_fd_pr__pfet_01v8 {x} {y} {x + 1} {y + 1} l=200 w=4000 '
+                f'"vdd" "bias" 200 0 "{net}" 4000 0 "vdd" 4000 0'
+            )
+    return "\n".join(lines)
+
+
 def test_spread_of_written_rows():
-    records = centroids.parse((ROOT / "tests" / "cases" / "pair_rows.ext").read_text())
+    records = centroids.parse(rows_text())
     centred, _ = centroids.spread(records, {"a": {"nets": ["out_a"]}, "b": {"nets": ["out_b"]}})
     apart, _ = centroids.spread(records, {"a": {"nets": ["row_a"]}, "b": {"nets": ["row_b"]}})
     assert centred == pytest.approx(0.0)
