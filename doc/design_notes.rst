@@ -168,7 +168,7 @@ The sinks are two rows of fingers of 7.55/4, interleaved p and n, each row split
 
 The fold nodes carry less wiring than before (176 and 175 fF), because the pair's long drain straps now sit on drain_p and drain_n, behind the cascodes. In the same configuration the extracted core gives a DC gain of 140.78, 138.41 and 137.50 dB at tt, slow and fast, against 119.62, 119.25 and 117.12 dB without the cascodes. ``layout/picture.py`` draws ``doc/core_layout.png`` from the built GDS.
 
-Four more blocks are drawn in the same way, each by its own script, and each is judged alone by its own configuration with one row that its extraction can move. The divider and the output stage are on main. The load and the trim DAC are on the branch draw-load-dac (below). Every script writes its GDS and then, with every port label made a pin, a LEF abstract, which passes signoff's lef check. ``tests/test_centroids.py`` extracts each built GDS flat with Magic and prints the distance between the centroids of the members of each matched set, and fails a set whose centroids lie more than 1 um apart. The figures below are of the runs of ``signoff run`` on each configuration at commit 3234046 (extracted).
+Four more blocks are drawn in the same way, each by its own script, and each is judged alone by its own configuration with one row that its extraction can move. The divider is on main. The load and the trim DAC are on the branch draw-load-dac, and the output stage on the branch draw-output-stage-sensitivity (below). Every script writes its GDS and then, with every port label made a pin, a LEF abstract, which passes signoff's lef check. ``tests/test_centroids.py`` extracts each built GDS flat with Magic and prints the distance between the centroids of the members of each matched set, and fails a set whose centroids lie more than 1 um apart. The figures below are of the runs of ``signoff run`` on each configuration at commit 3234046 (extracted).
 
 .. list-table::
    :header-rows: 1
@@ -193,13 +193,13 @@ Four more blocks are drawn in the same way, each by its own script, and each is 
      - 1757
      - 133
      - ratio 99.9997 / 99.9998 / 99.9998 (99.9 to 100.1)
-   * - output stage (``layout/output_stage.tcl``)
+   * - output stage (``layout/output_stage.tcl``, branch draw-output-stage-sensitivity)
      - Cc's two MIM plates side by side, a metal 3 channel above them, and one row of devices above it: the source (xpod as the first finger of a 16-finger row with xpo), the 10-finger NMOS, the Miller switch, the plate hold, the preset devices and Rz beside the plates
      - 22487
      - 1937
      - main loop phase margin 87.3 / 91.8 / 85.6 deg (at least 55)
 
-R1 is one unit among 99, so it can sit no nearer than half a pitch (0.95 um) to the centroid of Rf in one row, which the centroid test prints. Of the output stage's wiring, 1.30 pF lies between the metal 4 of the plate and the MIM bottom plates (miller), in parallel with Cc, which adds about 4% to Cc. The main loop's unity gain falls by about 5% and its phase margin does not move at tt against the schematic output stage (86.9 deg). The whole circuit (signoff/vinull.toml) takes the core, the divider and the output stage from their extractions, so those schematics carry no wire-load estimate. Every other block keeps its estimate.
+R1 is one unit among 99, so it can sit no nearer than half a pitch (0.95 um) to the centroid of Rf in one row, which the centroid test prints. Of the output stage's wiring, 1.30 pF lies between the metal 4 of the plate and the MIM bottom plates (miller), in parallel with Cc, which adds about 4% to Cc. The main loop's unity gain falls by about 5% and its phase margin does not move at tt against the schematic output stage (86.9 deg). The whole circuit (signoff/vinull.toml) takes the core and the divider from their extractions, so those schematics carry no wire-load estimate. Every other block keeps its estimate. In the clean-clone CI run of commit 978a84c, with the output stage extracted as well, every row passed except sensitivity and sensitivity_low_supply, whose bench puts its threshold source on the output NMOS by its device name, which the flat extracted netlist does not have. The bench must find that device in the extracted netlist before the output stage can return to main, so its layout stays on the branch draw-output-stage-sensitivity.
 
 With the load and the trim DAC extracted as well (commit 3234046), the whole circuit had 867 devices in place of about 580, most of them the DAC's 161 unit fingers and 64 dummies and the load's fingers, each a device of its own in the extracted netlist. In the clean-clone CI run of that commit, stopped after 17 minutes, a mismatch sample took 11.0 to 11.6 min with eight runs side by side (5.5 min on average before) and no system run had ended after 16 min, near the 30 minute limit of a single run. So main keeps the schematic load and DAC with their wire loads, and the two layouts, their configurations and their centroid sets stay on the branch draw-load-dac. A netlist of the project's own that merges each set of parallel fingers and drops the shorted dummies, named by ``extracted`` in the block's entry, would bring the device count back near the schematic's. It is not written yet.
 

@@ -2,7 +2,7 @@
 
 vinull is a self-calibrating chopper amplifier IP for SKY130 that reads strain-gauge bridges at a non-inverting gain of 100 around a 0.3 V reference. At power-up a 7-bit successive-approximation search sets a trim current at the folding nodes of the input stage, with every chopper held in one phase and both input gates on the reference. Chopping at 100 kHz then removes what remains, and because the trim leaves a small pre-chop offset, the output ripple stays small without a ripple filter.
 
-Every analog block is a hand-written SPICE subcircuit on pfet_01v8, nfet_01v8, res_high_po and cap_mim_m3_1 (`spice/`). Three blocks are drawn in Magic from the kit's device generators, one script each in `layout/`, and extracted: the core (input chopper, pair, folding sinks and folding-node chopper), the feedback divider and the output stage. Each passes DRC, LVS and the LEF check in its own configuration, and the whole circuit takes each from its extraction. The load and the trim DAC are drawn on the branch draw-load-dac, where each passes its own configuration, but the whole circuit keeps their schematics, because their extracted netlists made every whole-circuit run take about twice as long. The load, the trim DAC, the comparator, the bias, the clock driver and the two buffers are schematics with estimated wire loads. The SAR is synthesisable SystemVerilog (`rtl/sar.sv`), simulated inside ngspice through d_cosim and Verilator. A real-number SystemVerilog model (`model/`) takes its parameters from block simulations at each corner and is compared with the transistors' calibration, and the SAR is hardened in sky130_fd_sc_hd by the stock OpenROAD flow (`flow/`). The datasheet is `doc/datasheet.md`.
+Every analog block is a hand-written SPICE subcircuit on pfet_01v8, nfet_01v8, res_high_po and cap_mim_m3_1 (`spice/`). Two blocks are drawn in Magic from the kit's device generators, one script each in `layout/`, and extracted: the core (input chopper, pair, folding sinks and folding-node chopper) and the feedback divider. Each passes DRC, LVS and the LEF check in its own configuration, and the whole circuit takes each from its extraction. The load and the trim DAC are drawn on the branch draw-load-dac, where each passes its own configuration, but the whole circuit keeps their schematics, because their extracted netlists made every whole-circuit run take about twice as long. The output stage is drawn on the branch draw-output-stage-sensitivity and passes its own configuration there, but with it extracted the sensitivity bench can't find the output NMOS that it probes, so the whole circuit keeps its schematic. The load, the trim DAC, the output stage, the comparator, the bias, the clock driver and the two buffers are schematics with estimated wire loads. The SAR is synthesisable SystemVerilog (`rtl/sar.sv`), simulated inside ngspice through d_cosim and Verilator. A real-number SystemVerilog model (`model/`) takes its parameters from block simulations at each corner and is compared with the transistors' calibration, and the SAR is hardened in sky130_fd_sc_hd by the stock OpenROAD flow (`flow/`). The datasheet is `doc/datasheet.md`.
 
 ```
  bridge 1k   +------------------------------ amplifier ------------------------------+
@@ -49,7 +49,7 @@ Figures from the CI run at commit 0fd79b4 (`CI=true bash .ci/run` in a fresh clo
 
 Over the 40 mismatch runs the worst pre-chop offset is 86.1 uV (limit 300), the worst residual offset 4.29 uV (limit 25, stretch 5, met in every run; rms 1.99 uV at -40 C and 1.60 uV at 85 C), and the Miller plate stays between 0.43 V and vdd - 0.34 V, with no decision flip and one SAR clock edge for each calclk edge in every run. Before the pair and sinks were cascoded, the worst residual was 12.3 uV and the stretch row was missed in 16 runs. The unchopped offset per mV of threshold on any device after CH2 is at most 0.95 uV/mV, also at 1.62 V at -40 and 85 C. The noise figure is a `.noise` estimate of the chopped floor with static choppers. In 100 further samples (`make tail`, seeds 210001 to 210050 at each temperature, extracted, circuit of commit 0fd79b4) the worst residual is 4.49 uV and the rms 1.75 uV at -40 C and 1.44 uV at 85 C, with none over 5 uV. With the chop duty at 45 or 55% the same 40 samples give at most 11.29 uV (`make duty`, extracted, circuit of commit 0fd79b4), and at trapezoidal and gear integration they end at the same codes with no extra clock edge or flip (`benches/methods.sh`, design notes, Integration method).
 
-`signoff run signoff/core.toml` passes DRC and LVS for the core, whose area is 10745.7 um2 with 1388 fF of wiring capacitance, and its DC gain on the extracted core is 140.8, 138.4 and 137.5 dB at tt, slow and fast. The divider and the output stage pass DRC, LVS and the LEF check in their own configurations, each with one row on its extraction (design notes, Layout): the divider's ratio is 99.9997 to 99.9998 and the output stage's loop phase margin at least 85.6 deg, at tt, slow and fast. The centroid test finds every matched set of the drawn blocks within 1 um of a common centroid (0.955 um for R1 against Rf, which one unit among 99 can't beat in one row). The real-number model, with parameters from block simulations at each corner, ends at the transistors' code at every corner (63), in each of 8 mismatch samples at tt and 1.62 V (codes 53 to 65), and with 2 mV and -2 mV in series with one pair gate at tt, slow and fast (codes 74 to 77 and 50 to 53). The SAR's testbench around the model passes 272 cases with no failure, reset releases around a clock edge among them, the Icarus reset test finds no unknown output before or after release, and the SAR hardened by the stock OpenROAD flow routes with no violation, with hold slack of 0.65 ns at slow and 0.17 ns at fast and 249 ns of setup slack against the comparator's 250 ns budget. `signoff/pending` lists no open row.
+`signoff run signoff/core.toml` passes DRC and LVS for the core, whose area is 10745.7 um2 with 1388 fF of wiring capacitance, and its DC gain on the extracted core is 140.8, 138.4 and 137.5 dB at tt, slow and fast. The divider passes DRC, LVS and the LEF check in its own configuration, with a ratio of 99.9997 to 99.9998 at tt, slow and fast on its extraction (design notes, Layout). The centroid test finds every matched set of the drawn blocks within 1 um of a common centroid (0.955 um for R1 against Rf, which one unit among 99 can't beat in one row). The real-number model, with parameters from block simulations at each corner, ends at the transistors' code at every corner (63), in each of 8 mismatch samples at tt and 1.62 V (codes 53 to 65), and with 2 mV and -2 mV in series with one pair gate at tt, slow and fast (codes 74 to 77 and 50 to 53). The SAR's testbench around the model passes 272 cases with no failure, reset releases around a clock edge among them, the Icarus reset test finds no unknown output before or after release, and the SAR hardened by the stock OpenROAD flow routes with no violation, with hold slack of 0.65 ns at slow and 0.17 ns at fast and 249 ns of setup slack against the comparator's 250 ns budget. `signoff/pending` lists no open row.
 
 ![calibration](doc/calibration.png)
 
@@ -62,7 +62,7 @@ Over the 40 mismatch runs the worst pre-chop offset is 86.1 uV (limit 300), the 
 | core | spice/core.sp, layout/core.tcl (10746 um2) | CH1 of dummy-compensated transmission gates, calibration switches, PMOS pair (W/L 1000 a side, common centroid) with PMOS cascodes, tail, NMOS folding sinks with NMOS cascodes and their wide-swing bias, CH2 |
 | load | spice/load.sp | NMOS and PMOS cascodes with their bias, PMOS load pair, CH3, balance amplifier with a replica of the output NMOS; its output (balance) and the load gates (load_gate) are two ports that the amplifier straps |
 | trim_dac | spice/trim_dac.sp | 127 PMOS unit currents in binary groups, steering pairs, bit inverters, half-step source of two unit fingers in series |
-| output_stage | spice/output_stage.sp, layout/output_stage.tcl (22487 um2) | NMOS common source at 150 uA, PMOS source, Cc, Rz, Miller switch, plate hold that sources and sinks, out1 preset gate and level for calibration trials |
+| output_stage | spice/output_stage.sp | NMOS common source at 150 uA, PMOS source, Cc, Rz, Miller switch, plate hold that sources and sinks, out1 preset gate and level for calibration trials |
 | feedback | spice/feedback.sp, layout/feedback.tcl (1757 um2) | 100 equal res_high_po units: R1 and Rf = 99 R1 |
 | comparator | spice/comparator.sp | static preamplifier and gain stage, PMOS-input StrongARM on full-swing gates, NAND SR latch, Schmitt clock buffer, RC delays for the SAR's clock, the end of evaluation and the out1 preset |
 | bias | spice/bias.sp | constant-gm beta multiplier, start-up, output mirrors; the mirror drains (ndrive) and the NMOS gates (ngate) are two ports that the amplifier straps |
@@ -98,7 +98,7 @@ Calibration starts on the third calclk rising edge after rst_n rises and takes 8
 
 ## Use
 
-`make` builds the SAR's co-simulation library from source and runs the system bench at the typical corner, printing its figures. `make layout` draws each drawn block into `build/layout/` (its GDS and LEF), and `make picture` redraws `doc/<block>_layout.png` from each GDS with KLayout's Python module. `make test` runs the tests: `signoff run` on each configuration in `signoff/` (vinull.toml for every row of the whole circuit, the model, the SAR's benches and its flow, core.toml, feedback.toml and output_stage.toml for the drawn blocks), then the centroid test of each drawn block's matched sets, the unit tests of the project's own measurements (start-up, decision flips, sensitivity, the solver, sample and method tables) and of the model's extraction (`model/extract.py`) with pytest.
+`make` builds the SAR's co-simulation library from source and runs the system bench at the typical corner, printing its figures. `make layout` draws each drawn block into `build/layout/` (its GDS and LEF), and `make picture` redraws `doc/<block>_layout.png` from each GDS with KLayout's Python module. `make test` runs the tests: `signoff run` on each configuration in `signoff/` (vinull.toml for every row of the whole circuit, the model, the SAR's benches and its flow, core.toml and feedback.toml for the drawn blocks), then the centroid test of each drawn block's matched sets, the unit tests of the project's own measurements (start-up, decision flips, sensitivity, the solver, sample and method tables) and of the model's extraction (`model/extract.py`) with pytest.
 
 `make transfer` calibrates the model over the whole trim range with the typical corner's parameters and writes the final code against offset to `build/transfer/transfer.txt`. `make plots` draws the datasheet's curves into `doc/` from the records of `make test` (or of the signoff run named by SIGNOFF_RUN) and of `make transfer`, with matplotlib.
 

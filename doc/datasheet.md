@@ -2,7 +2,7 @@
 
 vinull amplifies the output of a strain-gauge bridge by a non-inverting gain of 100 around a 0.3 V reference, on SKY130 with 1.8 V devices. At power-up a 7-bit successive-approximation search trims the input stage's offset with a current at its folding nodes. The amplifier then chops at 100 kHz, which removes what the trim leaves, and because the pre-chop offset is already small the output ripple stays small without a ripple filter. The residual input offset is under 25 uV at every corner and over mismatch.
 
-Every figure in this datasheet names its source: **extracted** (the three drawn blocks, core, divider and output stage, extracted with their wiring capacitance, the other blocks as schematics with estimated wire loads), **schematic** (every block as a schematic with estimated wire loads) or **model** (the real-number model). Unless a line says otherwise, figures come from the CI run at commit 0fd79b4 (`CI=true bash .ci/run` in a fresh clone, this machine's ngspice), whose `signoff run` of both configurations ended in SIGNOFF PASS.
+Every figure in this datasheet names its source: **extracted** (the two drawn blocks, core and divider, extracted with their wiring capacitance, the other blocks as schematics with estimated wire loads), **schematic** (every block as a schematic with estimated wire loads) or **model** (the real-number model). Unless a line says otherwise, figures come from the CI run at commit 0fd79b4 (`CI=true bash .ci/run` in a fresh clone, this machine's ngspice), whose `signoff run` of both configurations ended in SIGNOFF PASS.
 
 ## Block diagram
 
@@ -146,14 +146,14 @@ The stretch row for the residual offset over mismatch (5 uV) is met in all 40 ru
 
 The drawn core alone (`signoff run signoff/core.toml`, **extracted**) passes DRC and LVS, has an area of 10745.7 um2 with 1388 fF of wiring capacitance, and gives an open-loop DC gain of 140.8, 138.4 and 137.5 dB at tt, slow and fast (limit at least 80 dB).
 
-The divider and the output stage pass DRC, LVS and the LEF check in their own configurations (**extracted**, commit 3234046), each with one row on the block alone. The load and the trim DAC are drawn on the branch draw-load-dac and pass their own configurations there (same commit), but the whole circuit keeps their schematics:
+The divider passes DRC, LVS and the LEF check in its own configuration (**extracted**, commit 3234046), with one row on the block alone. The load and the trim DAC (branch draw-load-dac) and the output stage (branch draw-output-stage-sensitivity) are drawn and pass their own configurations there (same commit), but the whole circuit keeps their schematics:
 
 | block | area (um2) | wiring (fF) | row | tt | slow | fast |
 |---|---|---|---|---|---|---|
 | load (branch draw-load-dac) | 6385 | 478 | balance loop phase margin, at least 55 deg | 76.8 | 81.7 | 68.5 |
 | trim DAC (branch draw-load-dac) | 16106 | 2803 | step at the major carry (63 to 64), 0.5 to 1.5 units | 0.967 | 0.956 | 0.970 |
 | divider | 1757 | 133 | 1 + Rf/R1, 99.9 to 100.1 | 99.9997 | 99.9998 | 99.9998 |
-| output stage | 22487 | 1937 | main loop phase margin, at least 55 deg | 87.3 | 91.8 | 85.6 |
+| output stage (branch draw-output-stage-sensitivity) | 22487 | 1937 | main loop phase margin, at least 55 deg | 87.3 | 91.8 | 85.6 |
 
 The input noise is a `.noise` estimate of the chopped floor with static choppers, because ngspice has no periodic noise analysis. Every calibration bench runs at ngspice's default tolerances with a 1 us step cap.
 
@@ -220,8 +220,6 @@ The pre-chop and residual offsets of the 40 mismatch runs at 1.62 V, -40 and 85 
 `model/plots.py` draws these plots (`make plots`), and each names the run that made it. The layouts of the drawn blocks are drawn by `layout/picture.py`:
 
 ![core layout](core_layout.png)
-
-![output stage layout](output_stage_layout.png)
 
 ![divider layout](feedback_layout.png)
 
