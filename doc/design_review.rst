@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. The reviewers worked concrete cases through it by hand and reported faults that they could show, and a second reading of the plan and the specification added two more cases (S1 and S2). A later review of the netlists and waveforms found R9 to R12, and the plan as changed for them was reviewed again by a reviewer who had no part in it (V1 to V5). A review of the circuit that first signed off found R13 to R19, and the calibration timing changed for them was reviewed by a reviewer who had no part in it (T1 to T5). A review of the next commit found R20 to R25, and the cascoded input stage built for R20 was reviewed by a reviewer who had no part in it (C1 to C7). The table keeps each case, its severity, the fix taken in the design and the run that covers it. A run marked *later* belongs to work that is not built yet and is listed in ``signoff/pending``.
+The plan was reviewed before any circuit was designed. The reviewers worked concrete cases through it by hand and reported faults that they could show, and a second reading of the plan and the specification added two more cases (S1 and S2). A later review of the netlists and waveforms found R9 to R12, and the plan as changed for them was reviewed again by a reviewer who had no part in it (V1 to V5). A review of the circuit that first signed off found R13 to R19, and the calibration timing changed for them was reviewed by a reviewer who had no part in it (T1 to T5). A review of the next commit found R20 to R25, and the cascoded input stage built for R20 was reviewed by a reviewer who had no part in it (C1 to C7). A reading of the documents found D1. The table keeps each case, its severity, the fix taken in the design and the run that covers it. A run marked *later* belongs to work that is not built yet and is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +242,8 @@ The plan was reviewed before any circuit was designed. The reviewers worked conc
      - documentation
      - Every mismatch and model figure in the datasheet and notes comes from runs of the new circuit.
      - the CI run of the new circuit.
+   * - D1
+     - A code held across temperature keeps the trim step's drift in the offset; 45 or 55% duty passes it to the residual.
+     - documentation
+     - Datasheet, README: recalibrate after a temperature change.
+     - no bench holds a code across temperature.

@@ -47,7 +47,7 @@ Figures from the CI run at commit 0fd79b4 (`CI=true bash .ci/run` in a fresh clo
 | supply current (uA) | at most 600 | 271.3 |  |  |  |  |
 | model's final code against the transistors' (LSB) | at most 1 | 0 | 0 | 0 | 0 | 0 |
 
-Over the 40 mismatch runs the worst pre-chop offset is 86.1 uV (limit 300), the worst residual offset 4.29 uV (limit 25, stretch 5, met in every run; rms 1.99 uV at -40 C and 1.60 uV at 85 C), and the Miller plate stays between 0.43 V and vdd - 0.34 V, with no decision flip and one SAR clock edge for each calclk edge in every run. Before the pair and sinks were cascoded, the worst residual was 12.3 uV and the stretch row was missed in 16 runs. The unchopped offset per mV of threshold on any device after CH2 is at most 0.95 uV/mV, also at 1.62 V at -40 and 85 C. The noise figure is a `.noise` estimate of the chopped floor with static choppers. In 100 further samples (`make tail`, seeds 210001 to 210050 at each temperature, extracted, circuit of commit 0fd79b4) the worst residual is 4.49 uV and the rms 1.75 uV at -40 C and 1.44 uV at 85 C, with none over 5 uV. With the chop duty at 45 or 55% the same 40 samples give at most 11.29 uV (`make duty`, extracted, circuit of commit 0fd79b4), and at trapezoidal and gear integration they end at the same codes with no extra clock edge or flip (`benches/methods.sh`, design notes, Integration method).
+Over the 40 mismatch runs the worst pre-chop offset is 86.1 uV (limit 300), the worst residual offset 4.29 uV (limit 25, stretch 5, met in every run; rms 1.99 uV at -40 C and 1.60 uV at 85 C), and the Miller plate stays between 0.43 V and vdd - 0.34 V, with no decision flip and one SAR clock edge for each calclk edge in every run. Before the pair and sinks were cascoded, the worst residual was 12.3 uV and the stretch row was missed in 16 runs. The unchopped offset per mV of threshold on any device after CH2 is at most 0.95 uV/mV, also at 1.62 V at -40 and 85 C. The noise figure is a `.noise` estimate of the chopped floor with static choppers. In 100 further samples (`make tail`, seeds 210001 to 210050 at each temperature, extracted, circuit of commit 0fd79b4) the worst residual is 4.49 uV and the rms 1.75 uV at -40 C and 1.44 uV at 85 C, with none over 5 uV. With the chop duty at 45 or 55% the same 40 samples, each calibrated at the temperature where it runs, give at most 11.29 uV (`make duty`, extracted, circuit of commit 0fd79b4); with the code held from one end of the temperature range to the other, the residual at 45 or 55% duty can fail the 25 uV row and the pre-chop offset the 300 uV row, so a change of temperature calls for a new calibration (datasheet, Calibration sequence). At trapezoidal and gear integration the 40 samples end at the same codes with no extra clock edge or flip (`benches/methods.sh`, design notes, Integration method).
 
 `signoff run signoff/core.toml` passes DRC and LVS for the core, whose area is 10745.7 um2 with 1388 fF of wiring capacitance, and its DC gain on the extracted core is 140.8, 138.4 and 137.5 dB at tt, slow and fast. The divider passes DRC, LVS and the LEF check in its own configuration, with a ratio of 99.9997 to 99.9998 at tt, slow and fast on its extraction (design notes, Layout). The centroid test finds every matched set of the drawn blocks within 1 um of a common centroid (0.955 um for R1 against Rf, which one unit among 99 can't beat in one row). The real-number model, with parameters from block simulations at each corner, ends at the transistors' code at every corner (63), in each of 8 mismatch samples at tt and 1.62 V (codes 53 to 65), and with 2 mV and -2 mV in series with one pair gate at tt, slow and fast (codes 74 to 77 and 50 to 53). The SAR's testbench around the model passes 272 cases with no failure, reset releases around a clock edge among them, the Icarus reset test finds no unknown output before or after release, and the SAR hardened by the stock OpenROAD flow routes with no violation, with hold slack of 0.65 ns at slow and 0.17 ns at fast and 249 ns of setup slack against the comparator's 250 ns budget. `signoff/pending` lists no open row.
 

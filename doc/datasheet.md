@@ -49,7 +49,7 @@ The input chopper CH1, the PMOS pair, the folding sinks and the folding-node cho
 | chop duty | 45 | 50 | 55 | % |
 | calclk frequency | | 10 | | kHz |
 
-A duty D other than 50% leaves about (2D - 1) times the pre-chop offset in the residual, because CH2's phases follow the chop pin. Over the 40 mismatch samples at 45 and 55% duty (`make duty`, extracted, on the circuit of commit 0fd79b4) the worst residual is 11.29 uV and every binding row holds, with no decision flip and no extra SAR clock edge. The residual figures below are at 50%.
+A duty D other than 50% leaves about (2D - 1) times the pre-chop offset in the residual, because CH2's phases follow the chop pin. Over the 40 mismatch samples at 45 and 55% duty, each calibrated at the temperature where it runs (`make duty`, extracted, on the circuit of commit 0fd79b4), the worst residual is 11.29 uV and every binding row holds, with no decision flip and no extra SAR clock edge. With the code held from one end of the temperature range to the other, the pre-chop offset can fail its 300 uV row, and at 45 or 55% duty the residual can fail its 25 uV row (Calibration sequence). The residual figures below are at 50%.
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high), fast (ff, 1.98 V, 85 C, resistors and capacitors low), and fs and sf (1.8 V, 27 C). Mismatch figures are fixed-seed samples at the typical process and 1.62 V.
 
@@ -65,7 +65,7 @@ cal is internal. Phase 1 is the state with chop low.
 
 ## Calibration sequence
 
-rst_n must be low while the supply comes up, which holds the trim at code 64. rst_n is released through a two-flop synchronizer, so calibration starts on the third calclk rising edge after rst_n rises. That edge sets cal, and the amplifier runs open loop with both input gates on ref for one settling period. On each of the next seven edges the SAR registers the comparator's decision and applies the next trial code, from bit 6 down to bit 0. On the ninth edge after cal rose, cal falls, done rises and the code is held until the next reset.
+rst_n must be low while the supply comes up, which holds the trim at code 64. rst_n is released through a two-flop synchronizer, so calibration starts on the third calclk rising edge after rst_n rises. That edge sets cal, and the amplifier runs open loop with both input gates on ref for one settling period. On each of the next seven edges the SAR registers the comparator's decision and applies the next trial code, from bit 6 down to bit 0. On the ninth edge after cal rose, cal falls, done rises and the code is held until the next reset. The trim step is a current into the folding nodes of a pair near weak inversion, so its input-referred size grows with temperature (design notes, Skewed pair), and the offsets after calibration hold at the temperature where the chip calibrated. After a change of temperature, calibrate again by taking rst_n low and releasing it.
 
 The comparator evaluates from each calclk rising edge (E) and keeps the bit when out is above ref. The SAR's clock follows E by an RC delay, so the SAR samples the decision while the comparator still drives it. Shortly after the SAR's edge the comparator resets, and out1 is preset for about 1 us to a copy of its balance level, so each trial starts near the level where out crosses ref and settles for the rest of the period.
 
